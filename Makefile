@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := lna_core output_match
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := sp noise tone twotone supply power startup
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists tables typical test pytest signoff records clean
+
+all: netlists
+
+# LEAF CELLS
+# xschem comments out the top cell's .subckt lines, so they are restored for plain ngspice.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+netlists: $(NETLISTS)
+
+# GM/ID TABLES
+# The committed tables are rebuilt only on request, since they change the sizing's figures.
+tables:
+	python3 -m sizing.tables --out sizing/tables --work build/sizing
+
+# MAIN JOB: TYPICAL BENCHES
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# RECORDS OUTSIDE CI
+records: netlists
+	bash tools/records.sh
+
+clean:
+	rm -rf build

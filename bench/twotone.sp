@@ -1,0 +1,36 @@
+* sarwi two-tone intermodulation at 2.420 and 2.460 GHz
+
+.include fixture.spice
+VSUPPLY VSUPPLY 0 {vdd}
+
+* Available power pin (dBm) a tone from a 50 ohm source: amplitude = sqrt(8 R P)
+.param pin=-35
+.param amplitude={sqrt(0.4*pow(10, pin/10))}
+VTONE1 RFIN_EMF1 0 dc 0 sin(0 {amplitude} 2.420g)
+VTONE2 RFIN_EMF RFIN_EMF1 dc 0 sin(0 {amplitude} 2.460g)
+RSOURCE RFIN_EMF RFIN_SOURCE 50
+CBLOCK RFIN_SOURCE RFIN 100p
+RLOAD RFOUT 0 50
+
+* IM3 sits about 50 dB under the tones, so the default tolerances would measure the solver.
+.option reltol=1e-5
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let choke = abs(v(iref) - v(xdut.g))
+if choke < 1e-4
+  tran 1p 60n 0 1p
+  wrdata twotone_low.txt v(rfout)
+
+  * slope run, 6 dB higher
+  alterparam pin=-29
+  reset
+  tran 1p 60n 0 1p
+  wrdata twotone_high.txt v(rfout)
+  echo "twotone runs done"
+end
+.endc
+
+.end

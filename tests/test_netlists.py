@@ -1,0 +1,188 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+
+PORTS = {
+    "lna_core": ["G", "S", "D", "VDD", "VSS", "IREF"],
+    "output_match": ["D", "RFOUT", "VSS"],
+}
+
+# name: nodes, model, w, l, ng
+DEVICES = {
+    "lna_core": {
+        "XM1": ("X G S VSS", "sg13_lv_nmos", "140u", "0.13u", 35),
+        "XM2": ("D CASC X VSS", "sg13_lv_nmos", "70u", "0.13u", 35),
+        "XCEXT": ("G S", "cap_cmim", "9.2u", "9.2u", None),
+        "XWGATE": ("G VSS", "cparasitic", None, None, None),
+        "XWCASC": ("X VSS", "cparasitic", None, None, None),
+        "XMB": ("BD IREF VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
+        "XMR": ("IREF VC BD VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
+        "XRCHOKE": ("IREF G VSS", "rhigh", "0.5u", "7.5u", None),
+        "XCREF": ("IREF VSS", "cap_cmim", "30u", "30u", None),
+        "XMN": ("NC IREF VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
+        "XMNC": ("PG VC NC VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
+        "XMP1": ("PG PG VDD VDD", "sg13_lv_pmos", "24u", "0.5u", 4),
+        "XMP2": ("ST PG VDD VDD", "sg13_lv_pmos", "24u", "0.5u", 4),
+        "XMSU": ("VDD IREF ST VSS", "sg13_lv_nmos", "1u", "1u", 1),
+        "XMC": ("ST ST MD VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
+        "XMD": ("MD MD VSS VSS", "sg13_lv_nmos", "20u", "1u", 2),
+        "XRFILT": ("ST VC VSS", "rhigh", "0.5u", "20u", None),
+        "XCVC": ("VC VSS", "cap_cmim", "30u", "30u", None),
+        "XRCASC": ("VC CASC VSS", "rhigh", "0.5u", "5u", None),
+        "XCCASC": ("CASC VSS", "cap_cmim", "30u", "30u", None),
+        "XTIE1": ("VSS VSS", "ptap1", "1u", "1u", None),
+        "XTIE2": ("VSS VSS", "ptap1", "1u", "1u", None),
+    },
+    "output_match": {
+        "XCD1": ("D RFOUT", "cap_cmim", "13.7u", "13.7u", None),
+        "XCD2": ("RFOUT VSS", "cap_cmim", "13.3u", "13.3u", None),
+    },
+}
+
+WIRE_LOADS = {"XWGATE": "10f", "XWCASC": "5f"}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def parse_netlist(text):
+    ports = None
+    devices = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*") or line in (".ends", ".end"):
+            continue
+        fields = line.split()
+        if fields[0] == ".subckt":
+            ports = fields[2:]
+        elif fields[0].upper().startswith("X"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            parameters = {}
+            for field in fields[1:]:
+                if "=" in field:
+                    key, value = field.split("=", 1)
+                    parameters[key.lower()] = number(value)
+            devices[fields[0]] = (nodes[:-1], nodes[-1], parameters)
+        else:
+            raise ValueError(f"unparsed netlist line: {line!r}")
+    if ports is None:
+        raise ValueError("no .subckt line")
+    return ports, devices
+
+
+def netlist_command(cell, output):
+    return [
+        "xschem", "-n", "-s", "-q", "-x",
+        "--rcfile", str(RCFILE),
+        "--tcl", "set undo_type memory",
+        "-o", str(output),
+        f"xschem/{cell}.sch",
+    ]
+
+
+def run_netlister(cell, output, home):
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, HOME=str(home), PDK_ROOT=str(PDK_ROOT))
+    return subprocess.run(
+        netlist_command(cell, output), cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=120,
+    )
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    assert RCFILE.is_file(), f"no xschemrc at {RCFILE}"
+    home = tmp_path_factory.mktemp("home")
+    output = tmp_path_factory.mktemp("netlist")
+    parsed = {}
+    for cell in PORTS:
+        result = run_netlister(cell, output, home)
+        assert result.returncode == 0, result.stderr
+        path = output / f"{cell}.spice"
+        assert path.is_file(), f"xschem wrote no {path.name}"
+
+        # same step as the build
+        subprocess.run(
+            ["sed", "-i", r"s/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/", str(path)],
+            check=True,
+        )
+        parsed[cell] = parse_netlist(path.read_text())
+    return parsed
+
+
+# NETLIST CONTENTS
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_port_order(netlists, cell):
+    ports, _ = netlists[cell]
+    assert ports == PORTS[cell]
+
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_device_names(netlists, cell):
+    _, devices = netlists[cell]
+    assert sorted(devices) == sorted(DEVICES[cell])
+
+
+@pytest.mark.parametrize("cell, name", [(cell, name) for cell in DEVICES for name in DEVICES[cell]])
+def test_device_matches_reference(netlists, cell, name):
+    _, devices = netlists[cell]
+    assert name in devices, f"{name} missing from {cell}"
+    nodes, model, parameters = devices[name]
+    expected_nodes, expected_model, width, length, fingers = DEVICES[cell][name]
+    assert nodes == expected_nodes.split()
+    assert model == expected_model
+    if width is not None:
+        assert parameters["w"] == pytest.approx(number(width), rel=1e-9)
+        assert parameters["l"] == pytest.approx(number(length), rel=1e-9)
+    if fingers is not None:
+        assert parameters["ng"] == fingers
+    if name in WIRE_LOADS:
+        assert parameters["c"] == pytest.approx(number(WIRE_LOADS[name]), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["XM1", "XM2"])
+def test_rf_mode(netlists, name):
+    _, devices = netlists["lna_core"]
+    assert devices[name][2].get("rfmode") == 1
+
+
+# FAILURES
+
+def test_missing_schematic_fails(tmp_path):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    output = tmp_path / "netlist"
+    result = run_netlister("nofile", output, tmp_path / "home")
+    written = (output / "nofile.spice").is_file()
+    assert result.returncode != 0 or not written
+
+
+def test_parser_rejects_garbled_lines():
+    with pytest.raises(ValueError):
+        parse_netlist(".subckt cell A B\nXR1 A B rhigh w=0.5x\n.ends\n")
+    with pytest.raises(ValueError):
+        parse_netlist(".subckt cell A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(ValueError):
+        parse_netlist("XR1 A B rhigh w=0.5u\n")
+
+
+def test_number_suffixes():
+    assert number("9.2u") == pytest.approx(9.2e-6, rel=1e-12)
+    assert number("30e-6") == pytest.approx(30e-6, rel=1e-12)
+    assert number("10f") == pytest.approx(1e-14, rel=1e-12)
+    assert number("2meg") == pytest.approx(2e6, rel=1e-12)

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Runs outside CI that the design review's table cites. Each writes under build/rerun or build/signoff.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+echo "OPERATING POINT AT EVERY CORNER"
+signoff sim signoff/sarwi.toml operating --schematic --samples 0 | grep "^operating "
+
+echo "NOISE BUDGET, TT AND SS_HOT"
+signoff sim signoff/sarwi.toml noise --samples 0 > /dev/null
+for corner in tt ss_hot; do
+  echo "$corner:"
+  python3 bench/noise_budget.py build/signoff/sarwi.sim.noise/spec/noise/$corner/run.log
+done
+
+echo "BENCHES WITH THE OPERATING-POINT SEARCH DISABLED"
+status=0
+for bench in sp noise supply power tone twotone operating; do
+  read -r folder seconds < <(tools/rerun_tt.sh "$bench" no_op_search 's/^\.option seed=1.*/& noopiter gminsteps=0 srcsteps=0/')
+  fallback=$(grep -c "Transient op finished" "$folder/run.log" || true)
+  printed=$(grep -cE "^(s21_db|nf_db|rejection_db|power_mw|gain_db|m1_ua) = |twotone runs done" "$folder/run.log" || true)
+  echo "$bench: transient fallback used $fallback times, figures printed $printed"
+  if [ "$fallback" -eq 0 ] || [ "$printed" -ne 0 ]; then status=1; fi
+done
+
+echo "TWOTONE AT RELTOL 1E-3 AND 1E-6"
+for reltol in 1e-3 1e-6; do
+  read -r folder seconds < <(tools/rerun_tt.sh twotone "reltol_$reltol" "s/^\.option reltol=1e-5/.option reltol=$reltol/")
+  echo "reltol $reltol, $seconds of wall time:"
+  SIGNOFF_DIR=$folder python3 bench/twotone_post.py --low -35 --high -29
+done
+exit $status

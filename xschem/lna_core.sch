@@ -1,0 +1,321 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {SIGNAL PATH} -460 -640 0 0 0.4 0.4 {}
+T {REFERENCE BRANCH} 380 -640 0 0 0.4 0.4 {}
+T {STACK FEED AND CASCODE GATE BIAS} 800 -640 0 0 0.4 0.4 {}
+T {FILTER AND DECOUPLING} 1260 -640 0 0 0.4 0.4 {}
+T {35 fingers of 4 um, 0.7 mA
+at gm/ID about 16,
+35 times the replica MB} 40 90 0 0 0.2 0.2 {}
+T {half the width of M1 halves
+the cascode node capacitance,
+2 um fingers} 40 -150 0 0 0.2 0.2 {}
+T {128 fF, sets Ct and so the
+input Q with Lg 9.75 nH} -260 60 0 0 0.2 0.2 {}
+T {gate bus across the fingers
+of M1, wire load estimate} -460 60 0 0 0.2 0.2 {}
+T {cascode node wire between
+M1 and M2, wire load estimate} 200 -60 0 0 0.2 0.2 {}
+T {one finger of M1, sets the
+VGS of M1 for 35 x 20 uA} 460 90 0 0 0.2 0.2 {}
+T {one finger of M2, so MB sees
+the VDS of M1} 460 -150 0 0 0.2 0.2 {}
+T {about 20 kohm choke, biases
+the gate without loading
+the input} 620 -180 0 0 0.2 0.2 {}
+T {1.35 pF, AC ground at the
+cold end of the choke} 620 60 0 0 0.2 0.2 {}
+T {copy of MB, 20 uA} 900 90 0 0 0.2 0.2 {}
+T {copy of MR, holds MN at the
+VDS of MB so the copy has
+no DIBL error} 900 -150 0 0 0.2 0.2 {}
+T {start-up: pulls the stack up while
+IREF rises with no bias yet, then
+off by about 0.35 V of VGS} 1300 -440 0 0 0.2 0.2 {}
+T {PMOS diode, long L for
+matching and weak inversion
+headroom} 900 -390 0 0 0.2 0.2 {}
+T {sources 20 uA into the
+stack at any VDD} 1100 -390 0 0 0.2 0.2 {}
+T {replica of M2 at the
+current density of M2} 1100 -150 0 0 0.2 0.2 {}
+T {long channel, low threshold,
+VGS about 0.27 V sets the
+VDS of M1} 1100 90 0 0 0.2 0.2 {}
+T {about 60 kohm, filters the
+stack noise with CVC} 1260 -180 0 0 0.2 0.2 {}
+T {1.35 pF} 1260 60 0 0 0.2 0.2 {}
+T {isolates the gate of M2
+from the gate of MR} 1460 -180 0 0 0.2 0.2 {}
+T {1.35 pF, AC ground at the
+gate of M2} 1460 60 0 0 0.2 0.2 {}
+T {substrate tie next to
+M1 and M2} -260 320 0 0 0.2 0.2 {}
+T {substrate tie next to
+the bias devices} 620 320 0 0 0.2 0.2 {}
+N 20 -210 20 -30 {lab=X}
+N 20 -310 20 -270 {lab=D}
+N 20 30 20 70 {lab=S}
+N 20 -240 90 -240 {lab=VSS}
+N 20 0 90 0 {lab=VSS}
+N 440 -210 440 -30 {lab=BD}
+N 440 -310 440 -270 {lab=IREF}
+N 440 30 440 70 {lab=VSS}
+N 440 -240 510 -240 {lab=VSS}
+N 440 0 510 0 {lab=VSS}
+N 880 -450 880 -270 {lab=PG}
+N 880 -210 880 -30 {lab=NC}
+N 880 -550 880 -510 {lab=VDD}
+N 880 30 880 70 {lab=VSS}
+N 880 -480 950 -480 {lab=VDD}
+N 880 -240 950 -240 {lab=VSS}
+N 880 0 950 0 {lab=VSS}
+N 1080 -450 1080 -270 {lab=ST}
+N 1080 -210 1080 -30 {lab=MD}
+N 1080 -550 1080 -510 {lab=VDD}
+N 1080 30 1080 70 {lab=VSS}
+N 1080 -480 1150 -480 {lab=VDD}
+N 1080 -240 1150 -240 {lab=VSS}
+N 1080 0 1150 0 {lab=VSS}
+C {devices/ipin.sym} -600 -560 0 0 {name=p1 lab=G}
+C {devices/iopin.sym} -640 -530 0 0 {name=p2 lab=S}
+C {devices/opin.sym} -640 -500 0 0 {name=p3 lab=D}
+C {devices/iopin.sym} -640 -470 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -640 -440 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -600 -410 0 0 {name=p6 lab=IREF}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1
+l=0.13u
+w=140u
+ng=35
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 20 70 2 0 {name=l2 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 90 0 2 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l4 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -240 0 0 {name=M2
+l=0.13u
+w=70u
+ng=35
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l5 sig_type=std_logic lab=CASC}
+C {devices/lab_pin.sym} 20 -310 2 0 {name=l6 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 90 -240 2 0 {name=l7 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -220 0 0 0 {name=CEXT
+model=cap_cmim
+w=9.2e-6
+l=9.2e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -220 -30 0 0 {name=l8 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} -220 30 0 0 {name=l9 sig_type=std_logic lab=S}
+C {sg13g2_pr/cap_cpara.sym} -420 0 0 0 {name=WGATE
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -420 -30 0 0 {name=l10 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} -420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 -120 0 0 {name=WCASC
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -150 0 0 {name=l12 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 240 -90 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 440 70 2 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 -120 0 0 {name=l17 sig_type=std_logic lab=BD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=MR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 -240 0 0 {name=l18 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 440 -310 2 0 {name=l19 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 510 -240 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 660 -240 0 0 {name=RCHOKE
+w=0.5e-6
+l=7.5e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 660 -270 0 0 {name=l21 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 -210 0 0 {name=l22 sig_type=std_logic lab=G}
+C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CREF
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l23 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=MN
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l25 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 880 70 2 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 950 0 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -120 0 0 {name=l28 sig_type=std_logic lab=NC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -240 0 0 {name=MNC
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -240 0 0 {name=l29 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 950 -240 2 0 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -360 0 0 {name=l31 sig_type=std_logic lab=PG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -480 0 0 {name=MP1
+l=0.5u
+w=24u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -480 0 0 {name=l32 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 880 -550 2 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 950 -480 2 0 {name=l34 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -480 0 0 {name=MP2
+l=0.5u
+w=24u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 -480 0 0 {name=l35 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1080 -550 2 0 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1150 -480 2 0 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 -360 0 0 {name=l38 sig_type=std_logic lab=ST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -240 0 0 {name=MC
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 -240 0 0 {name=l39 sig_type=std_logic lab=ST}
+C {devices/lab_pin.sym} 1150 -240 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 -120 0 0 {name=l41 sig_type=std_logic lab=MD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 0 0 0 {name=MD
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l42 sig_type=std_logic lab=MD}
+C {devices/lab_pin.sym} 1080 70 2 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1150 0 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1300 -240 0 0 {name=RFILT
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1300 -270 0 0 {name=l45 sig_type=std_logic lab=ST}
+C {devices/lab_pin.sym} 1300 -210 0 0 {name=l46 sig_type=std_logic lab=VC}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CVC
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l47 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1500 -240 0 0 {name=RCASC
+w=0.5e-6
+l=5e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l49 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1500 -210 0 0 {name=l50 sig_type=std_logic lab=CASC}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CCASC
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l51 sig_type=std_logic lab=CASC}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/ptap1.sym} -220 260 0 0 {name=TIE1
+model=ptap1
+spiceprefix=X
+w=1e-6
+l=1e-6
+}
+C {devices/lab_pin.sym} -220 230 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 290 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/ptap1.sym} 660 260 0 0 {name=TIE2
+model=ptap1
+spiceprefix=X
+w=1e-6
+l=1e-6
+}
+C {devices/lab_pin.sym} 660 230 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 290 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -480 0 0 {name=MSU
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1280 -480 1350 -480 {lab=VSS}
+N 1280 -550 1280 -510 {lab=VDD}
+N 1280 -450 1280 -410 {lab=ST}
+C {devices/lab_pin.sym} 1350 -480 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 -480 0 0 {name=l91 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1280 -550 2 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 -410 2 0 {name=l93 sig_type=std_logic lab=ST}
