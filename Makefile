@@ -23,12 +23,17 @@ build/xschem/%.spice: xschem/%.sch
 netlists: $(NETLISTS)
 
 # GM/ID TABLES
-# The committed tables are rebuilt only on request, since they change the sizing's figures.
+# The build makes its own copy, which sign-off compares with the committed tables;
+# 'make tables' renews the committed ones.
+build/sizing/tables/done: sizing/tables.py
+	python3 -m sizing.tables --out build/sizing/tables --work build/sizing
+	touch $@
+
 tables:
 	python3 -m sizing.tables --out sizing/tables --work build/sizing
 
 # MAIN JOB: TYPICAL BENCHES
-typical: netlists
+typical: netlists build/sizing/tables/done
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
@@ -39,7 +44,7 @@ test: pytest signoff
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists build/sizing/tables/done
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs outside CI that the design review's table cites. Each writes under build/rerun or build/signoff.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -29,4 +28,11 @@ for reltol in 1e-3 1e-6; do
   echo "reltol $reltol, $seconds of wall time:"
   SIGNOFF_DIR=$folder python3 bench/twotone_post.py --low -35 --high -29
 done
+echo "TWOTONE 10 DB LOWER (-45 AND -39 DBM)"
+read -r folder seconds < <(tools/rerun_tt.sh twotone low_power 's/^\.param pin=-35/.param pin=-45/; s/alterparam pin=-29/alterparam pin=-39/')
+SIGNOFF_DIR=$folder python3 bench/twotone_post.py --low -45 --high -39
+
+echo "SP WITHOUT THE WIRE LOADS OUTSIDE THE CORE"
+read -r folder seconds < <(tools/rerun_tt.sh sp no_wire_loads 's/^\(XWIRE[A-Z]*\) /*\1 /I')
+grep -E "^(s21_db|s11_band_db) = " "$folder/run.log"
 exit $status

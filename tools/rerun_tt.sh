@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
 # Usage: tools/rerun_tt.sh BENCH TAG SED_EXPRESSION
-# Reruns a bench's deck as signoff wrote it at tt, edited by the sed expression, in build/rerun/TAG/BENCH.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bench=$1 tag=$2 edit=$3
