@@ -25,7 +25,7 @@ DEVICES = {
         "XWCASC": ("X VSS", "cparasitic", None, None, None),
         "XMB": ("BD IREF VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
         "XMR": ("IREF VC BD VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
-        "XRCHOKE": ("IREF G VSS", "rhigh", "0.5u", "7.5u", None),
+        "XRCHOKE": ("IREF G VSS", "rhigh", "0.5u", "6.2u", None),
         "XCREF": ("IREF VSS", "cap_cmim", "30u", "30u", None),
         "XMN": ("NC IREF VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
         "XMNC": ("PG VC NC VSS", "sg13_lv_nmos", "2u", "0.13u", 1),

@@ -3,7 +3,7 @@ set -euo pipefail
 
 apt-get update -qq
 apt-get install -y -qq make > /dev/null
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 missing=""
 for tool in ngspice xschem signoff; do

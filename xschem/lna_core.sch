@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 440 -310 2 0 {name=l19 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 510 -240 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 660 -240 0 0 {name=RCHOKE
 w=0.5e-6
-l=7.5e-6
+l=6.2e-6
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -23,19 +23,19 @@ Schematic figures from `signoff run signoff/sarwi.toml` (all rows, four corners 
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 2.44 GHz | at least 9 dB | 12.37 dB | 11.63 dB | ss_hot |
-| NF at 2.44 GHz | at most 5.0 dB | 3.62 dB | 4.02 dB | ss_hot |
-| S11, 2.400 to 2.4835 GHz | at most -9 dB | -18.1 dB | -18.0 dB | ss_hot |
+| S21 at 2.44 GHz | at least 9 dB | 12.35 dB | 11.62 dB | ss_hot |
+| NF at 2.44 GHz | at most 5.0 dB | 3.63 dB | 4.03 dB | ss_hot |
+| S11, 2.400 to 2.4835 GHz | at most -9 dB | -18.2 dB | -18.1 dB | ss_hot |
 | IIP3 (two tones, -35 dBm a tone) | at least -18 dBm | -7.2 dBm | -7.2 dBm | tt |
 | Supply tone at the load, 1 to 100 MHz | at least 30 dB below 10 mV | 41.0 dB | 40.2 dB | ss_hot |
-| Rollett K, 0.1 to 10 GHz | above 1 | 4.25 | 4.06 | ff_cold |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.996 | 0.997 | ss_cold |
-| Gain of a -35 dBm tone (transient) | at least 9 dB | 12.38 dB | 11.64 dB | ss_hot |
+| Rollett K, 0.1 to 10 GHz | above 1 | 4.26 | 4.07 | ff_cold |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.995 | 0.996 | ss_cold |
+| Gain of a -35 dBm tone (transient) | at least 9 dB | 12.36 dB | 11.62 dB | ss_hot |
 | Total power | at most 2.0 mW (stretch 1.0 mW) | 0.950 mW | | tt only |
-| S21 over 20 mismatch samples | at least 9 dB | | 11.69 dB | tt |
-| NF over 20 mismatch samples | at most 5.0 dB | | 3.72 dB | tt |
-| S11 over 20 mismatch samples | at most -9 dB | | -16.6 dB | tt |
-| Bias settling after power-up | at most 30 us | 16.1 us | 23.0 us | ss_cold |
+| S21 over 20 mismatch samples | at least 9 dB | | 11.68 dB | tt |
+| NF over 20 mismatch samples | at most 5.0 dB | | 3.74 dB | tt |
+| S11 over 20 mismatch samples | at most -9 dB | | -16.7 dB | tt |
+| Bias settling after power-up | at most 30 us | 13.4 us | 18.6 us | ss_cold |
 | Model against transistors, S21 | within 1 dB | not measured | | the model is not built |
 
 Every figure is schematic: the core is not drawn yet, so nothing is extracted, and the Verilog-A model does not exist yet. The NF stretch row (4.0 dB at tt) is met on the schematic only. What is still open is listed in `signoff/pending`, which CI prints.
@@ -59,7 +59,7 @@ bash tools/setup.sh && make test      # tests: pytest, then signoff run on each 
 | ngspice 45 | every bench, and the gm/ID sweeps |
 | xschem | netlists the leaf cells |
 | IHP SG13G2 PDK under `PDK_ROOT` | models and xschem symbols |
-| Python 3 with numpy, scipy, matplotlib, pytest | sizing, bench post-processing, tests (installed by `tools/setup.sh`) |
+| Python 3 with numpy, scipy, pytest | sizing, bench post-processing, tests (installed by `tools/setup.sh`) |
 
 `signoff run` ends with SIGNOFF OPEN while `signoff/pending` holds rows, which is not a sign-off.
 
