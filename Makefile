@@ -29,11 +29,11 @@ build/sizing/tables/done: sizing/tables.py
 	python3 -m sizing.tables --out build/sizing/tables --work build/sizing
 	touch $@
 
-tables:
-	python3 -m sizing.tables --out sizing/tables --work build/sizing
+tables: build/sizing/tables/done
+	cp build/sizing/tables/*.csv sizing/tables/
 
 # MAIN JOB: TYPICAL BENCHES
-typical: netlists build/sizing/tables/done
+typical: netlists
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
