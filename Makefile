@@ -1,6 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# Python from the virtual environment that tools/setup.sh makes
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 CELLS := lna_core output_match
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -54,4 +57,4 @@ records: netlists
 	bash tools/records.sh
 
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

@@ -1,12 +1,19 @@
 #!/usr/bin/env bash
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
+# SYSTEM PACKAGES
 apt-get update -qq
-apt-get install -y -qq make > /dev/null
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+apt-get install -y -qq make python3-venv > /dev/null
 
+# PYTHON ENVIRONMENT
+# Debian's python3 refuses pip, so the packages go into a virtual environment that make puts first on PATH.
+python3 -m venv build/venv
+build/venv/bin/python -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+# TOOLS AND KIT
 missing=""
-for tool in ngspice xschem signoff; do
+for tool in ngspice xschem magic klayout netgen signoff; do
   command -v "$tool" > /dev/null || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
