@@ -4,7 +4,7 @@
 
 * Source impedance of the supply, and the bench's reference with its 10 Mohm leakage
 RSUPPLY VSUPPLY VDD 0.5
-IREF VDD IREF 20u
+IREF VDD IREF 105u
 RIREF VDD IREF 10meg
 
 XDUT RFIN RFOUT VDD 0 IREF lna

@@ -12,7 +12,7 @@ RLOAD RFOUT 0 50 noisy=0
 
 .control
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
   noise v(rfout) vsource lin 1 2.44g 2.44g 1
   setplot noise1

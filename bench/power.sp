@@ -13,7 +13,7 @@ RPOWER SUPPLY_POWER 0 1meg
 
 .control
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
   tran 1n 1u
   meas tran power_w avg v(supply_power) from=0.5u to=1u

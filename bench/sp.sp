@@ -10,7 +10,7 @@ VPORT2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
 
   * STABILITY, 0.1 TO 10 GHZ

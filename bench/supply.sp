@@ -10,7 +10,7 @@ RLOAD RFOUT 0 50
 
 .control
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
   ac dec 50 1meg 100meg
   let worst_v = vecmax(mag(v(rfout)))

@@ -19,7 +19,7 @@ RQUADRATURE OUT_SIN 0 1meg
 
 .control
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
   * 61 cycles of 2.44 GHz fill exactly 25 ns, after 10 ns of settling
   tran 1p 35n 0 1p

@@ -19,7 +19,7 @@ RLOAD RFOUT 0 50
 set wr_singlescale
 set wr_vecnames
 op
-let choke = abs(v(iref) - v(xdut.g))
+let choke = abs(v(xdut.xcore.gb) - v(xdut.g))
 if choke < 1e-4
   tran 1p 60n 0 1p
   wrdata twotone_low.txt v(rfout)

@@ -10,11 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 THROUGH = """
 .param vdd=1.2
 RSUPPLY VSUPPLY VDD 0.5
-IREF VDD IREF 20u
+IREF VDD IREF 105u
+.subckt bias IREF G VSS
+RSHIFT IREF GB 1k
+RBIAS GB VSS 5k
+RCHOKE GB G 20k
+.ends bias
 .subckt lna RFIN RFOUT VDD VSS IREF
 RTHROUGH RFIN RFOUT 1m
-RBIAS IREF VSS 10k
-RCHOKE IREF G 20k
+XCORE IREF G VSS bias
 {gate_leak}
 .ends lna
 XDUT RFIN RFOUT VDD 0 IREF lna

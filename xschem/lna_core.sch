@@ -20,32 +20,33 @@ T {gate bus across the fingers
 of M1, wire load estimate} -460 60 0 0 0.2 0.2 {}
 T {cascode node wire between
 M1 and M2, wire load estimate} 200 -60 0 0 0.2 0.2 {}
-T {one finger of M1, sets the
-VGS of M1 for 35 x 20 uA} 460 90 0 0 0.2 0.2 {}
-T {one finger of M2, so MB sees
-the VDS of M1} 460 -150 0 0 0.2 0.2 {}
+T {five fingers of M1, 100 uA,
+sigma of the M1 current under 5%} 460 90 0 0 0.2 0.2 {}
+T {seven fingers of M2, a little
+below its current density, so MB
+sees the VDS of M1} 460 -150 0 0 0.2 0.2 {}
 T {about 20 kohm choke, biases
 the gate without loading
 the input} 620 -180 0 0 0.2 0.2 {}
 T {1.35 pF, AC ground at the
 cold end of the choke} 620 60 0 0 0.2 0.2 {}
-T {copy of MB, 20 uA} 900 90 0 0 0.2 0.2 {}
+T {copy of MB, 8 uA} 900 90 0 0 0.2 0.2 {}
 T {copy of MR, holds MN at the
 VDS of MB so the copy has
 no DIBL error} 900 -150 0 0 0.2 0.2 {}
 T {start-up: pulls the stack up while
 IREF rises with no bias yet, then
 off by about 0.35 V of VGS} 1300 -440 0 0 0.2 0.2 {}
-T {PMOS diode, long L for
-matching and weak inversion
-headroom} 900 -390 0 0 0.2 0.2 {}
-T {sources 20 uA into the
+T {PMOS diode, wide and long,
+weak inversion for headroom} 900 -390 0 0 0.2 0.2 {}
+T {sources 8 uA into the
 stack at any VDD} 1100 -390 0 0 0.2 0.2 {}
-T {replica of M2 at the
-current density of M2} 1100 -150 0 0 0.2 0.2 {}
-T {long channel, low threshold,
-VGS about 0.27 V sets the
-VDS of M1} 1100 90 0 0 0.2 0.2 {}
+T {M2-type device at high density,
+adds VGS of M2 plus an offset} 1100 -150 0 0 0.2 0.2 {}
+T {replica of M1 in deep triode at GB,
+so its VDS follows VDSAT of M1
+and barely moves with mismatch} 1100 90 0 0 0.2 0.2 {}
+T {about 13 kohm, adds about 0.1 V} 1120 -110 0 0 0.2 0.2 {}
 T {about 60 kohm, filters the
 stack noise with CVC} 1260 -180 0 0 0.2 0.2 {}
 T {1.35 pF} 1260 60 0 0 0.2 0.2 {}
@@ -75,7 +76,8 @@ N 880 -480 950 -480 {lab=VDD}
 N 880 -240 950 -240 {lab=VSS}
 N 880 0 950 0 {lab=VSS}
 N 1080 -450 1080 -270 {lab=ST}
-N 1080 -210 1080 -30 {lab=MD}
+N 1080 -210 1080 -150 {lab=SC}
+N 1080 -90 1080 -30 {lab=MT}
 N 1080 -550 1080 -510 {lab=VDD}
 N 1080 30 1080 70 {lab=VSS}
 N 1080 -480 1150 -480 {lab=VDD}
@@ -139,20 +141,20 @@ C {devices/lab_pin.sym} 240 -150 0 0 {name=l12 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 240 -90 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB
 l=0.13u
-w=4u
-ng=1
+w=20u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l14 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 440 70 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 510 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -120 0 0 {name=l17 sig_type=std_logic lab=BD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=MR
 l=0.13u
-w=2u
-ng=1
+w=14u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -169,7 +171,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 660 -270 0 0 {name=l21 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 -270 0 0 {name=l21 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 660 -210 0 0 {name=l22 sig_type=std_logic lab=G}
 C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CREF
 model=cap_cmim
@@ -178,23 +180,23 @@ l=30e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l23 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l23 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=MN
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 0 0 0 {name=l25 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l25 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 880 70 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 950 0 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -120 0 0 {name=l28 sig_type=std_logic lab=NC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -240 0 0 {name=MNC
 l=0.13u
-w=2u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -205,7 +207,7 @@ C {devices/lab_pin.sym} 950 -240 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -360 0 0 {name=l31 sig_type=std_logic lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -480 0 0 {name=MP1
 l=0.5u
-w=24u
+w=48u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -216,7 +218,7 @@ C {devices/lab_pin.sym} 880 -550 2 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 950 -480 2 0 {name=l34 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -480 0 0 {name=MP2
 l=0.5u
-w=24u
+w=48u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -228,7 +230,7 @@ C {devices/lab_pin.sym} 1150 -480 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -360 0 0 {name=l38 sig_type=std_logic lab=ST}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -240 0 0 {name=MC
 l=0.13u
-w=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,16 +238,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1040 -240 0 0 {name=l39 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1150 -240 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -120 0 0 {name=l41 sig_type=std_logic lab=MD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 0 0 0 {name=MD
-l=1u
-w=20u
-ng=2
+C {sg13g2_pr/rhigh.sym} 1080 -120 0 0 {name=RSTACK
+w=0.5e-6
+l=4e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1080 -150 0 0 {name=l41 sig_type=std_logic lab=SC}
+C {devices/lab_pin.sym} 1080 -60 0 0 {name=l70 sig_type=std_logic lab=MT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 0 0 0 {name=MT
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1040 0 0 0 {name=l42 sig_type=std_logic lab=MD}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l42 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 1080 70 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1150 0 2 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1300 -240 0 0 {name=RFILT
@@ -319,3 +331,48 @@ C {devices/lab_pin.sym} 1350 -480 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 -480 0 0 {name=l91 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1280 -550 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 -410 2 0 {name=l93 sig_type=std_logic lab=ST}
+T {level shift of about 0.14 V
+between node A (IREF) and GB,
+so that MR keeps its headroom} 700 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 660 -480 0 0 {name=RSHIFT
+w=0.5e-6
+l=9e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 660 -510 0 0 {name=l60 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 660 -450 0 0 {name=l61 sig_type=std_logic lab=GB}
+T {diode at GB, one quarter of a
+finger of MB: 5 uA through RSHIFT} 460 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MS
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 440 290 440 330 {lab=VSS}
+N 440 260 510 260 {lab=VSS}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l62 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 440 230 2 0 {name=l63 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 440 330 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 260 2 0 {name=l65 sig_type=std_logic lab=VSS}
+T {power-up clamp: sinks the reference
+while VC is low, off once biased} 460 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -480 0 0 {name=MCL
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 440 -480 510 -480 {lab=VDD}
+C {devices/lab_pin.sym} 400 -480 0 0 {name=l66 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 440 -510 2 0 {name=l67 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 440 -450 2 0 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 510 -480 2 0 {name=l69 sig_type=std_logic lab=VDD}
