@@ -10,8 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise tone twotone supply power startup
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists tables typical test pytest signoff records clean
+.PHONY: all netlists tables typical test pytest signoff rules records clean
 
 all: netlists
 
@@ -51,6 +52,11 @@ signoff: netlists build/sizing/tables/done
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# LAYOUT RULES
+# LU.b and the wide-metal spaces, measured again on the drawn core
+rules:
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/lna_core.gds --cell lna_core
 
 # RECORDS OUTSIDE CI
 records: netlists
