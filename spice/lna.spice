@@ -9,8 +9,8 @@
 
 * INPUT MATCH
 XPADIN RFIN VSS rf_pad
-XLG RFIN G inductor_q10 l=9.75n
-XLS S VSS inductor_q10 l=0.6n
+XLG RFIN G inductor_q10 l=10.5n
+XLS S VSS inductor_q10 l=1.1n
 
 * CORE
 XCORE G S D VDD VSS IREF lna_core

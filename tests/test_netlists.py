@@ -20,7 +20,7 @@ DEVICES = {
     "lna_core": {
         "XM1": ("X G S VSS", "sg13_lv_nmos", "140u", "0.13u", 35),
         "XM2": ("D CASC X VSS", "sg13_lv_nmos", "70u", "0.13u", 35),
-        "XCEXT": ("G S", "cap_cmim", "9.2u", "9.2u", None),
+        "XCEXT": ("G S", "cap_cmim", "10u", "10u", None),
         "XWGATE": ("G VSS", "cparasitic", None, None, None),
         "XWCASC": ("X VSS", "cparasitic", None, None, None),
         "XMB": ("BD GB VSS VSS", "sg13_lv_nmos", "20u", "0.13u", 5),

@@ -14,8 +14,8 @@ at gm/ID about 16,
 T {half the width of M1 halves
 the cascode node capacitance,
 2 um fingers} 40 -150 0 0 0.2 0.2 {}
-T {128 fF, sets Ct and so the
-input Q with Lg 9.75 nH} -260 60 0 0 0.2 0.2 {}
+T {150 fF, sets Ct and so the
+input Q with Lg 10.5 nH} -260 60 0 0 0.2 0.2 {}
 T {gate bus across the fingers
 of M1, wire load estimate} -460 60 0 0 0.2 0.2 {}
 T {cascode node wire between
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 20 -310 2 0 {name=l6 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 90 -240 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -220 0 0 0 {name=CEXT
 model=cap_cmim
-w=9.2e-6
-l=9.2e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X
 }
