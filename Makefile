@@ -10,10 +10,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise tone twotone supply power startup
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Python with KLayout's module, for the steps that read or write GDS
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists tables typical test pytest signoff records clean
+.PHONY: all netlists layout plot tables typical test pytest signoff records clean
 
-all: netlists
+all: netlists layout
 
 # LEAF CELLS
 # xschem comments out the top cell's .subckt lines, so they are restored for plain ngspice.
@@ -24,6 +27,23 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 netlists: $(NETLISTS)
+
+# LAYOUT
+# Magic draws the core and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
+# out. Magic reports a Tcl error and still exits 0, so the rule checks that a fresh GDS exists.
+build/layout/lna_core.gds: layout/lna_core.tcl layout/shapes.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/lna_core.magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/lna_core.magic.gds ]; then \
+	  grep -A3 "^Error" build/layout/magic.log; echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; fi
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/lna_core.magic.gds $@
+
+layout: build/layout/lna_core.gds
+
+# The PNG is committed, so it is remade only on request.
+plot: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 # GM/ID TABLES
 # The build makes its own copy, which sign-off compares with the committed tables;
@@ -36,7 +56,7 @@ tables: build/sizing/tables/done
 	cp build/sizing/tables/*.csv sizing/tables/
 
 # MAIN JOB: TYPICAL BENCHES
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
@@ -47,7 +67,7 @@ test: pytest signoff
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists build/sizing/tables/done
+signoff: netlists layout build/sizing/tables/done
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -21,8 +21,6 @@ DEVICES = {
         "XM1": ("X G S VSS", "sg13_lv_nmos", "140u", "0.13u", 35),
         "XM2": ("D CASC X VSS", "sg13_lv_nmos", "70u", "0.13u", 35),
         "XCEXT": ("G S", "cap_cmim", "9.2u", "9.2u", None),
-        "XWGATE": ("G VSS", "cparasitic", None, None, None),
-        "XWCASC": ("X VSS", "cparasitic", None, None, None),
         "XMB": ("BD IREF VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
         "XMR": ("IREF VC BD VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
         "XRCHOKE": ("IREF G VSS", "rhigh", "0.5u", "6.2u", None),
@@ -46,8 +44,6 @@ DEVICES = {
         "XCD2": ("RFOUT VSS", "cap_cmim", "13.3u", "13.3u", None),
     },
 }
-
-WIRE_LOADS = {"XWGATE": "10f", "XWCASC": "5f"}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -152,8 +148,6 @@ def test_device_matches_reference(netlists, cell, name):
         assert parameters["l"] == pytest.approx(number(length), rel=1e-9)
     if fingers is not None:
         assert parameters["ng"] == fingers
-    if name in WIRE_LOADS:
-        assert parameters["c"] == pytest.approx(number(WIRE_LOADS[name]), rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["XM1", "XM2"])

@@ -20,6 +20,10 @@ if [ -n "$missing" ]; then
   echo "setup: missing tools:$missing" >&2
   exit 1
 fi
+if ! "${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db, klayout.lay" 2> /dev/null; then
+  echo "setup: no Python with the klayout module at ${PYTHON_EXE:-/opt/eda/bin/python3} (set PYTHON_EXE)" >&2
+  exit 1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
   echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2
   exit 1

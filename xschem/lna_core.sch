@@ -123,20 +123,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -30 0 0 {name=l8 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} -220 30 0 0 {name=l9 sig_type=std_logic lab=S}
-C {sg13g2_pr/cap_cpara.sym} -420 0 0 0 {name=WGATE
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -420 -30 0 0 {name=l10 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} -420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 -120 0 0 {name=WCASC
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 -150 0 0 {name=l12 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 240 -90 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB
 l=0.13u
 w=4u
