@@ -142,7 +142,6 @@ proc rf_block {x0 y0} {
     set columns [lrange $columns 0 end-1]
     set x_end [shapes::get M1b x2]
     set at(rf_x_end) $x_end
-    set at(rf_top) $top
     set at(mb_centre) [expr {([shapes::get Mb x1] + [shapes::get Mb x2]) / 2.0}]
 
     # substrate ring and columns
@@ -159,6 +158,7 @@ proc rf_block {x0 y0} {
     stack m1 m3 [expr {$x0 - 1.1}] [expr {$north - 0.5}] 0.35
     riser VSS [expr {$x0 - 1.1}] [expr {$north - 0.85}] 0.35
 
+    # dummies
     foreach island {M1a Mb M1b M2a Mr M2b} {
         shapes::tie_dummies $island
     }
@@ -275,17 +275,18 @@ proc rf_block {x0 y0} {
 
 # C_EXT
 # Bottom plate (S) on Metal5 under the S bridge, top plate (G) on TopMetal1 from the G stack.
-proc cext {cx cy} {
+proc cext {cx} {
     global cext_side at
+    set plate [expr {$cext_side / 2.0 + 0.6}]
+    set top [expr {$cext_side / 2.0 - 0.2}]
+    lassign $at(s_bridge) s1 s2
+    set cy [expr {$s1 - $plate}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $cext_side l $cext_side]
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${cx}um ${cy}um
     identify CEXT
-    set plate [expr {$cext_side / 2.0 + 0.6}]
-    set top [expr {$cext_side / 2.0 - 0.2}]
 
     # bottom plate up to the S bridge
-    lassign $at(s_bridge) s1 s2
     shapes::rect m5 [expr {$cx - $plate}] [expr {$cy + $plate - 0.1}] [expr {$cx + $plate}] $s2
     shapes::via m3 m5 [expr {$cx - $plate}] $s1 [expr {$cx + $plate}] $s2
 
@@ -424,7 +425,9 @@ proc mim_row {} {
     global mims mim_pitch track_y
     set bottom [expr {$track_y(VSS) - 0.3}]
     set x 0.15
+    set tallest 0
     foreach {name side net} $mims {
+        set tallest [expr {max($tallest, $side)}]
         set cx [expr {$x + $mim_pitch / 2.0 - 0.15}]
         set cy [expr {$bottom + $side / 2.0 + 0.6}]
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
@@ -444,7 +447,7 @@ proc mim_row {} {
     set east [expr {$x - 0.15}]
     reach VSS 0.45
     reach VSS [expr {$east - 0.3}]
-    set top [expr {$bottom + [lindex $mims 1] + 1.2}]
+    set top [expr {$bottom + $tallest + 1.2}]
     shapes::rect m5 0.15 $bottom $east $top
     shapes::rect via4 0.2 [expr {$bottom + 0.05}] [expr {$east - 0.05}] [expr {$bottom + 0.55}]
     shapes::pin VSS m5 0.15 [expr {$top - 1.0}] 2.15 $top
@@ -453,14 +456,13 @@ proc mim_row {} {
 # CORE
 lassign $rf_origin x0 y0
 rf_block $x0 $y0
-cext $at(mb_centre) [expr {$y0 - 8.6}]
+cext $at(mb_centre)
 
 set bias_x [expr {$at(rf_x_end) + $bias_gap}]
 bias_row $bias_x $bias_row_y
 pmos_pair [expr {$at(bias_ring_east) + $pmos_gap + 1.5}] [expr {$bias_row_y + 2.0}]
 
-# choke: south end on the G bridge, north end up to IREF
-# filter resistors: both ends up to their tracks
+# resistor ends: the choke's south end joins the G bridge, every other end rises to its track
 foreach {name length south north x y} $resistors {
     lassign [resistor $name $length $x $y] nx ny sx sy
     stack m2 m3 $nx $ny 0.2

@@ -1,8 +1,4 @@
-# Drawing procedures for the sarwi layouts in Magic (IHP SG13G2), sourced by layout/lna_core.tcl.
-# Coordinates are in um. Every rectangle is rounded to the 5 nm grid.
-
 namespace eval shapes {
-    variable grid 0.005
     variable strip_x      ;# island,net -> list of strip centres
     variable island       ;# island,key -> value
     array set strip_x {}
@@ -10,6 +6,7 @@ namespace eval shapes {
 }
 
 # PRIMITIVES
+# Coordinates are in um, rounded to the 5 nm grid.
 
 proc shapes::snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -101,6 +98,9 @@ proc shapes::island {name type x y w l strips gates bar} {
         set diffusion pdiff
         set contact pdc
     }
+    # A 0.16 um contact 0.11 um from each gate (Cnt.f) sets the pitch. Gate pads stand 0.07 um
+    # off the active area (Gat.d) with their contacts 0.14 um off it (Cnt.e), and the Metal1 bar
+    # keeps 0.185 um from the strips' ends.
     set pitch [expr {$l + 0.38}]
     set count [llength $gates]
     set width [expr {0.30 + $count * $pitch}]

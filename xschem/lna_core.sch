@@ -16,10 +16,6 @@ the cascode node capacitance,
 2 um fingers} 40 -150 0 0 0.2 0.2 {}
 T {128 fF, sets Ct and so the
 input Q with Lg 9.75 nH} -260 60 0 0 0.2 0.2 {}
-T {gate bus across the fingers
-of M1, wire load estimate} -460 60 0 0 0.2 0.2 {}
-T {cascode node wire between
-M1 and M2, wire load estimate} 200 -60 0 0 0.2 0.2 {}
 T {one finger of M1, sets the
 VGS of M1 for 35 x 20 uA} 460 90 0 0 0.2 0.2 {}
 T {one finger of M2, so MB sees
