@@ -20,8 +20,8 @@ if [ -n "$missing" ]; then
   echo "setup: missing tools:$missing" >&2
   exit 1
 fi
-if ! "${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db" 2> /dev/null; then
-  echo "setup: no klayout module in ${PYTHON_EXE:-/opt/eda/bin/python3}" >&2
+if ! "${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db, klayout.lay" 2> /dev/null; then
+  echo "setup: no Python with the klayout module at ${PYTHON_EXE:-/opt/eda/bin/python3} (set PYTHON_EXE)" >&2
   exit 1
 fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then

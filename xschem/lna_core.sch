@@ -16,10 +16,6 @@ the cascode node capacitance,
 2 um fingers} 40 -150 0 0 0.2 0.2 {}
 T {150 fF, sets Ct and so the
 input Q with Lg 10.5 nH} -260 60 0 0 0.2 0.2 {}
-T {gate bus across the fingers
-of M1, wire load estimate} -460 60 0 0 0.2 0.2 {}
-T {cascode node wire between
-M1 and M2, wire load estimate} 200 -60 0 0 0.2 0.2 {}
 T {five fingers of M1, 100 uA,
 sigma of the M1 current under 5%} 460 90 0 0 0.2 0.2 {}
 T {seven fingers of M2, a little
@@ -125,20 +121,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -30 0 0 {name=l8 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} -220 30 0 0 {name=l9 sig_type=std_logic lab=S}
-C {sg13g2_pr/cap_cpara.sym} -420 0 0 0 {name=WGATE
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -420 -30 0 0 {name=l10 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} -420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 -120 0 0 {name=WCASC
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 -150 0 0 {name=l12 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 240 -90 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB
 l=0.13u
 w=20u
