@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise tone twotone supply power startup
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists tables typical test pytest signoff records clean
+.PHONY: all netlists tables typical test pytest signoff records feed_sweep clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ signoff: netlists build/sizing/tables/done
 # RECORDS OUTSIDE CI
 records: netlists
 	bash tools/records.sh
+
+# sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
+feed_sweep: netlists
+	python3 tools/feed_sweep.py
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

@@ -2,8 +2,10 @@
 
 .include ../spice/lna.spice
 
-* Source impedance of the supply, and the bench's reference with its 10 Mohm leakage
-RSUPPLY VSUPPLY VDD 0.5
+* Supply feed: source resistance and wiring inductance, then the bench's reference with its 10 Mohm leakage
+.param lfeed=1n
+RSUPPLY VSUPPLY VFEED 0.5
+LSUPPLY VFEED VDD {lfeed}
 IREF VDD IREF 20u
 RIREF VDD IREF 10meg
 

@@ -4,7 +4,9 @@
 
 * VDD ramps in 1 us, then the reference ramps in 1 us from 2 us
 VSUPPLY VSUPPLY 0 pwl(0 0 1u {vdd})
-RSUPPLY VSUPPLY VDD 0.5
+.param lfeed=1n
+RSUPPLY VSUPPLY VFEED 0.5
+LSUPPLY VFEED VDD {lfeed}
 IREF VDD IREF pwl(0 0 2u 0 3u 20u)
 RIREF VDD IREF 10meg
 XDUT RFIN RFOUT VDD 0 IREF lna

@@ -40,6 +40,9 @@ DEVICES = {
         "XCCASC": ("CASC VSS", "cap_cmim", "30u", "30u", None),
         "XTIE1": ("VSS VSS", "ptap1", "1u", "1u", None),
         "XTIE2": ("VSS VSS", "ptap1", "1u", "1u", None),
+        "XCBANK": ("VDD VSS", "cap_cmim", "50u", "50u", None),
+        "XRDAMP": ("VDD DAMP VSS", "rhigh", "50u", "1u", None),
+        "XCDAMP": ("DAMP VSS", "cap_cmim", "50u", "50u", None),
     },
     "output_match": {
         "XCD1": ("D RFOUT", "cap_cmim", "13.7u", "13.7u", None),
@@ -48,6 +51,9 @@ DEVICES = {
 }
 
 WIRE_LOADS = {"XWGATE": "10f", "XWCASC": "5f"}
+
+# parallel copies in the supply bank
+MULTIPLIERS = {"XCBANK": 1, "XRDAMP": 10, "XCDAMP": 8}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -154,6 +160,8 @@ def test_device_matches_reference(netlists, cell, name):
         assert parameters["ng"] == fingers
     if name in WIRE_LOADS:
         assert parameters["c"] == pytest.approx(number(WIRE_LOADS[name]), rel=1e-9)
+    if name in MULTIPLIERS:
+        assert parameters["m"] == MULTIPLIERS[name]
 
 
 @pytest.mark.parametrize("name", ["XM1", "XM2"])

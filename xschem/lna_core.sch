@@ -319,3 +319,41 @@ C {devices/lab_pin.sym} 1350 -480 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 -480 0 0 {name=l91 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1280 -550 2 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 -410 2 0 {name=l93 sig_type=std_logic lab=ST}
+T {SUPPLY BANK} 1700 -640 0 0 0.4 0.4 {}
+T {3.76 pF, the bank's undamped
+part, holds VDD low above
+the band} 1700 60 0 0 0.2 0.2 {}
+T {about 3 ohm, ten 50 um strips,
+damps the bank's resonance with
+the supply feed's inductance} 1900 -180 0 0 0.2 0.2 {}
+T {8 x 3.76 pF, RF ground of Ld
+with CBANK, 34 pF in all} 1900 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1740 0 0 0 {name=CBANK
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -30 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1740 30 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1940 -240 0 0 {name=RDAMP
+w=50e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=10
+}
+C {devices/lab_pin.sym} 1940 -270 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1940 -210 0 0 {name=l103 sig_type=std_logic lab=DAMP}
+C {sg13g2_pr/cap_cmim.sym} 1940 0 0 0 {name=CDAMP
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 -30 0 0 {name=l104 sig_type=std_logic lab=DAMP}
+C {devices/lab_pin.sym} 1940 30 0 0 {name=l105 sig_type=std_logic lab=VSS}
