@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout plot tables typical test pytest signoff rules records clean
+.PHONY: all netlists layout plot tables typical test pytest signoff rules records feed_sweep clean
 
 all: netlists layout
 
@@ -80,6 +80,10 @@ rules:
 # RECORDS OUTSIDE CI
 records: netlists
 	bash tools/records.sh
+
+# sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
+feed_sweep: netlists
+	python3 tools/feed_sweep.py
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

@@ -6,7 +6,9 @@
 .param s0=0 s1=0 s2=1 s3=1 s4=1 d2=0 d3=0 ts1=0.5u ts2=1u ts3=2u ts4=3u
 .param r0=0 r1=0 r2=105u tr1=2u tr2=3u
 VSUPPLY VSUPPLY 0 pwl(0 {s0*vdd} {ts1} {s1*vdd} {ts2} {s2*vdd+d2} {ts3} {s3*vdd+d3} {ts4} {s4*vdd})
-RSUPPLY VSUPPLY VDD 0.5
+.param lfeed=1n
+RSUPPLY VSUPPLY VFEED 0.5
+LSUPPLY VFEED VDD {lfeed}
 IREF VDD IREF pwl(0 {r0} {tr1} {r1} {tr2} {r2})
 RIREF VDD IREF 10meg
 XDUT RFIN RFOUT VDD 0 IREF lna
