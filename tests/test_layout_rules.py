@@ -157,6 +157,9 @@ def test_rule_case(drawn, name):
     assert len(found) == 12, result.stdout + result.stderr
     assert {key for key, value in found.items() if value} == (set() if passes else {rule}), result.stdout
     assert result.returncode == (0 if passes else 1), result.stdout
+    assert ("failed: " in result.stdout) != passes
+    if not passes:
+        assert result.stdout.splitlines()[-1] == f"failed: {rule}"
 
 
 @pytest.mark.parametrize("name, report", [

@@ -141,7 +141,7 @@ def main():
         results.append((name, wide_space(layers[layer], source, width, run, space, dbu)))
 
     # REPORT
-    failed = False
+    failed = []
     for name, found in results:
         print(f"{name} = {found.count()}")
         for k, item in enumerate(found.each()):
@@ -149,9 +149,12 @@ def main():
                 break
             box = item.bbox().to_dtype(dbu)
             print(f"  at ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um")
-        failed = failed or found.count() > 0
+        if found.count() > 0:
+            failed.append(name)
     if empty:
         print("layers without shapes: " + " ".join(empty))
+    if failed:
+        print("failed: " + " ".join(failed))
     return 1 if failed else 0
 
 
