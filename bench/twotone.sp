@@ -12,7 +12,7 @@ RSOURCE RFIN_EMF RFIN_SOURCE 50
 CBLOCK RFIN_SOURCE RFIN 100p
 RLOAD RFOUT 0 50
 
-* IM3 sits about 50 dB under the tones, so the default tolerances would measure the solver.
+* IM3 sits 56 to 68 dB under the tones, so the default tolerances would measure the solver.
 .option reltol=1e-5
 
 .control
@@ -22,13 +22,17 @@ op
 let choke = abs(v(iref) - v(xdut.g))
 if choke < 1e-4
   tran 1p 60n 0 1p
-  wrdata twotone_low.txt v(rfout)
+  wrdata twotone_iip3.txt v(rfout)
+  rusage trantime
 
-  * slope run, 6 dB higher
-  alterparam pin=-29
+  * SLOPE RUN, 6 DB LOWER
+  * The slope run sits below -35 dBm because fifth-order terms already bend the slope above it.
+  * Its level is also given to the post in signoff/sarwi.toml, and the two must agree.
+  alterparam pin=-41
   reset
   tran 1p 60n 0 1p
-  wrdata twotone_high.txt v(rfout)
+  wrdata twotone_slope.txt v(rfout)
+  rusage trantime
   echo "twotone runs done"
 end
 .endc

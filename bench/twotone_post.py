@@ -90,10 +90,17 @@ def tone_powers(path, frequencies, start, window, load):
     return powers
 
 
+def two_tone(path, pin, frequencies, arguments):
+    powers = tone_powers(path, frequencies, arguments.start, arguments.window, arguments.load)
+    fundamental = (powers[0] + powers[1]) / 2
+    product = (powers[2] + powers[3]) / 2
+    return fundamental, product, pin + (fundamental - product) / 2
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--low", type=float, required=True, help="dBm a tone")
-    parser.add_argument("--high", type=float, required=True, help="dBm a tone")
+    parser.add_argument("--pin", type=float, required=True, help="dBm a tone of the IIP3 run")
+    parser.add_argument("--slope-pin", type=float, help="dBm a tone of the slope run, if there is one")
     parser.add_argument("--load", type=float, default=50.0)
     parser.add_argument("--start", type=float, default=10e-9)
     parser.add_argument("--window", type=float, default=50e-9)
@@ -105,8 +112,8 @@ def main():
         if not os.environ.get("SIGNOFF_DIR"):
             raise PostError("SIGNOFF_DIR is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        if arguments.high == arguments.low:
-            raise PostError("--low and --high must differ")
+        if arguments.slope_pin is not None and arguments.slope_pin == arguments.pin:
+            raise PostError("--pin and --slope-pin must differ")
         if arguments.load <= 0 or arguments.window <= 0:
             raise PostError("--load and --window must be positive")
 
@@ -119,23 +126,20 @@ def main():
                 raise PostError(
                     f"{frequency:.6g} Hz is {cycles:.6g} cycles of the window, not a whole number")
 
-        results = {}
-        for name, pin in (("low", arguments.low), ("high", arguments.high)):
-            powers = tone_powers(folder / f"twotone_{name}.txt", frequencies,
-                                 arguments.start, arguments.window, arguments.load)
-            fundamental = (powers[0] + powers[1]) / 2
-            product = (powers[2] + powers[3]) / 2
-            results[name] = (pin, fundamental, product, pin + (fundamental - product) / 2)
+        fundamental, product, iip3 = two_tone(folder / "twotone_iip3.txt", arguments.pin,
+                                              frequencies, arguments)
+        if arguments.slope_pin is not None:
+            _, slope_product, slope_iip3 = two_tone(folder / "twotone_slope.txt", arguments.slope_pin,
+                                                    frequencies, arguments)
     except PostError as error:
         print(f"twotone_post: {error}", file=sys.stderr)
         return 1
 
-    pin_low, fundamental_low, product_low, iip3_low = results["low"]
-    pin_high, _, product_high, iip3_high = results["high"]
-    print(f"iip3_dbm = {iip3_low:.3f}")
-    print(f"iip3_high_dbm = {iip3_high:.3f}")
-    print(f"im3_slope = {(product_high - product_low) / (pin_high - pin_low):.4f}")
-    print(f"gain_2tone_db = {fundamental_low - pin_low:.3f}")
+    print(f"iip3_dbm = {iip3:.3f}")
+    print(f"gain_2tone_db = {fundamental - arguments.pin:.3f}")
+    if arguments.slope_pin is not None:
+        print(f"iip3_slope_run_dbm = {slope_iip3:.3f}")
+        print(f"im3_slope = {(product - slope_product) / (arguments.pin - arguments.slope_pin):.4f}")
     return 0
 
 

@@ -22,15 +22,17 @@ for bench in sp noise supply power tone twotone operating; do
   if [ "$fallback" -eq 0 ] || [ "$printed" -ne 0 ]; then status=1; fi
 done
 
-echo "TWOTONE AT RELTOL 1E-3 AND 1E-6"
-for reltol in 1e-3 1e-6; do
+echo "TWOTONE AT RELTOL 1E-3, 1E-5 (THE BENCH) AND 1E-6"
+for reltol in 1e-3 1e-5 1e-6; do
   read -r folder seconds < <(tools/rerun_tt.sh twotone "reltol_$reltol" "s/^\.option reltol=1e-5/.option reltol=$reltol/")
   echo "reltol $reltol, $seconds of wall time:"
-  SIGNOFF_DIR=$folder python3 bench/twotone_post.py --low -35 --high -29
+  SIGNOFF_DIR=$folder python3 bench/twotone_post.py --pin -35 --slope-pin -41
+  awk '/^Transient analysis time/ { run += 1; print "CPU of run " run " (" (run == 1 ? "-35" : "-41") " dBm) = " $NF " s" }' "$folder/run.log"
 done
-echo "TWOTONE 10 DB LOWER (-45 AND -39 DBM)"
-read -r folder seconds < <(tools/rerun_tt.sh twotone low_power 's/^\.param pin=-35/.param pin=-45/; s/alterparam pin=-29/alterparam pin=-39/')
-SIGNOFF_DIR=$folder python3 bench/twotone_post.py --low -45 --high -39
+
+echo "TWOTONE AT -45 DBM, SLOPE RUN AT -41 DBM"
+read -r folder seconds < <(tools/rerun_tt.sh twotone low_power 's/^\.param pin=-35/.param pin=-45/')
+SIGNOFF_DIR=$folder python3 bench/twotone_post.py --pin -45 --slope-pin -41
 
 echo "SP WITHOUT THE WIRE LOADS OUTSIDE THE CORE"
 read -r folder seconds < <(tools/rerun_tt.sh sp no_wire_loads 's/^\(XWIRE[A-Z]*\) /*\1 /I')

@@ -49,7 +49,7 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and prints
 bash tools/setup.sh && make test      # tests: pytest, then signoff run on each configuration
 ```
 
-`make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
+`make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed's inductance at 0.3, 0.5, 1 and 2 nH, and measures the resonance of the feed with the core's supply bank (frequency, peak impedance and Q) for each. `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
 
 ## Tools
 
