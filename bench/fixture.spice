@@ -2,7 +2,7 @@
 
 .include ../spice/lna.spice
 
-* Supply feed: source resistance and wiring inductance, then the bench's reference with its 10 Mohm leakage
+* Supply feed with its source resistance and wiring inductance, and the bench's reference with its 10 Mohm leakage
 .param lfeed=1n
 RSUPPLY VSUPPLY VFEED 0.5
 LSUPPLY VFEED VDD {lfeed}
