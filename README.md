@@ -71,7 +71,7 @@ bash tools/setup.sh && make test      # tests: pytest, then signoff run on each 
 
 `make rules` measures two of the kit's layout rules again on the drawn core in `build/layout/lna_core.gds`: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS. The core is not drawn yet, so it is not part of `make test`.
 
-`make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
+`make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed's inductance at 0.3, 0.5, 1 and 2 nH, and measures the resonance of the feed with the core's supply bank (frequency, peak impedance and Q) for each. `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
 
 ## Tools
 
