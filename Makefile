@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout plot tables typical test pytest signoff rules records feed_sweep clean
+.PHONY: all netlists layout plot tables typical test pytest signoff rules records crossings feed_sweep clean
 
 all: netlists layout
 
@@ -62,7 +62,7 @@ typical: netlists layout
 	done
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: netlists
 	python3 -m pytest -q tests
@@ -74,12 +74,15 @@ signoff: netlists layout build/sizing/tables/done
 
 # LAYOUT RULES
 # LU.b and the wide-metal spaces, measured again on the drawn core
-rules:
+rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/layout/lna_core.gds --cell lna_core
 
 # RECORDS OUTSIDE CI
-records: netlists
+records: netlists layout
 	bash tools/records.sh
+
+crossings: netlists layout
+	bash tools/crossings.sh
 
 # sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
 feed_sweep: netlists

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Usage: tools/rerun_tt.sh BENCH TAG SED_EXPRESSION
+# Usage: tools/rerun_tt.sh BENCH TAG SED_EXPRESSION [--schematic]
 set -euo pipefail
 cd "$(dirname "$0")/.."
-bench=$1 tag=$2 edit=$3
+bench=$1 tag=$2 edit=$3 form=${4:-}
 
-signoff sim signoff/sarwi.toml "$bench" --corner tt --samples 0 > /dev/null
+signoff sim signoff/sarwi.toml "$bench" --corner tt --samples 0 $form > /dev/null
 made=build/signoff/sarwi.sim.$bench
 work=build/rerun/$tag/$bench
 rm -rf "$work"
