@@ -28,3 +28,45 @@ The first noise bench gave the source resistor `temp=16.85`, meant as 290 K. ngs
 
 ## Start-up guard could not act at t = 0
 The start-up bench begins with every source at zero, so the choke carries no current at its first point whatever happens next. Its guard now reads the choke at the end of the run instead.
+
+## Reference cascode out of headroom at ff, 85 C, 1.08 V
+Node A is VGS of MB, and it must hold VDSAT of MB, VDSAT of MR and both 40 mV margins. At the fast, hot, low-supply crossing VGS of MB is 414 mV against 170 mV and 185 mV of VDSAT, so no cascode bias could give both devices their margin (saturation bench on a swept cascode gate, schematic). A widened MR only traded its margin against the VDS of M1. The reference now enters node A, and RSHIFT (rhigh, 9 um) carries the 5 uA of the diode MS down to the gate node GB, so node A sits 85 to 220 mV above the gate of MB.
+
+## Triode replica stack moved with mismatch
+The first stack put MT (gate on GB) at 64% of its saturation current, so its VDS tracked VDSAT of M1 over the corners (every margin at least 42 mV at the five corners and seven crossings). Over 100 mismatch samples at tt, though, the cascode bias VC spread from 0.64 to 1.14 V (sigma 156 mV), because a few percent between the copy current and MT's saturation current moved MT along the knee of its curve. MT is now wide (4 um) and deep in triode, where 10% of mismatch moves VC by 5 mV, and RSTACK (rhigh, 4 um) supplies the rest of the offset. VC now has a sigma of 56 mV, most of it from MC.
+
+## Resistor offset followed the resistor corner
+A stack of MC over a resistor alone set VC through the rhigh spread, and VC moved by about 100 mV between wcs and bcs passives at the same transistor corner (ss_hot against ss_hot_bcs), which took MB under its margin at ss_hot_bcs. The resistor now supplies only about a third of the offset above VGS of MC.
+
+## Start-up took 41 us at ss_cold
+With the gate of the start-up device MSU on GB, MSU saw under 0.2 V of VGS while node A was clamped, and the stack crept up for 30 us before the loop took over (startup bench, supply then reference). MSU's gate is now on node A, which sits near 1.1 V until the bias runs. Once biased, MSU carries under 10 pA at every corner (saturation bench), and the start-up settles in 19 us at ss_cold.
+
+## M1 current sigma stayed above 5% on the schematic
+With five fingers in MB the sigma of M1's current over 100 samples at tt was 6.3%, and ten fingers gave 5.6%, not the 4.4% that the threshold mismatch alone predicts. The kit's mismatch model also draws the channel length of each instance with a 2 nm sigma that does not scale with area, so one ng=35 instance and one ng=5 instance keep that term in full. The extracted core simulates every finger as its own instance, where the term averages out, so the sigma is recorded on the extraction.
+
+## Input match moved to 2.7 GHz in the finger-by-finger form
+With M1 and M2 as 35 single fingers and pre_layout=0, as signoff simulates the extraction, the gate resistance falls from 40 ohm to about 1 ohm and the estimated extrinsic capacitance goes. S11 in band fell to -8.6 dB at tt and -6.5 dB at ss_hot_bcs, with its minimum at 2.69 GHz (sp bench on a netlist with the same fingers). The match now takes its real part from gm Ls / Ct: Ls 1.1 nH, Lg 10.5 nH and C_ext 150 fF.
+
+## A small supply bank resonated near the band
+The supply feed's inductance and the core's VDD bank form a parallel resonance. 10 pF with a 0.5 nH feed put it at 2.13 GHz, where S21 fell to 7.5 dB at tt and 6.1 dB at ss_hot_bcs, and 20 pF with 0.3 nH put it at 2.0 GHz. The bank is now 34 pF, which keeps the resonance at or under 1.82 GHz for feeds from 0.3 nH up, with eight of its nine MIMs behind RDAMP (about 3 ohm), which holds the peak impedance to 4 to 22 ohm at tt (feed sweep record).
+
+## Damping the bank cost gain
+RDAMP sits in series with part of Ld's RF return, and S21 at tt fell from 12.3 dB with an undamped bank to 11.8 dB. One resistor cannot damp every feed equally, since the right value follows the square root of the feed inductance. The 2 nH feed keeps a Q of 2.6 at tt and 3.8 at ss_hot_bcs, against about 14 undamped.
+
+## IM3 slope above -35 dBm measured fifth-order terms
+The slope pair at -35 and -29 dBm gave 2.56 at tt, because fifth-order products already bend the curve. The slope run now sits 6 dB below, at -41 dBm, where the slope is 2.92 (schematic), and the -35 dBm IIP3 lies 0.31 dB from the -45 dBm value.
+
+## rhigh body missed by the GDS step
+Magic writes the resistor body on PolyRes alone, with GatPoly only at the contact heads, so a step that grew "GatPoly under PolyRes" added nothing. DRC still passed, because the kit's deck recognises rhigh only where EXTBlock, pSD and nSD overlap, and its Rhi rules were skipped without a word. The step now grows the PolyRes body together with the heads that touch it by 0.18 um, and the DRC log shows Rhi.a to Rhi.f run with no error.
+
+## Dummies counted as devices in LVS
+Signoff drops a dummy only when its gate, source and drain share one net. Dummies with their gate on VSS beside strips on S, X or D were counted as extra devices (14 against 9). Each dummy's gate is now tied to the strip beside it.
+
+## One-finger gate bars under the Metal1 area rule
+The gate bars of the one-finger MB and MR were 0.26 by 0.29 um, under M1.d. Every bar now runs 0.16 um past the gate centres at both ends.
+
+## Undrawn output match listed with an empty layout
+Listing output_match in the analog configuration with `layout = ""` made signoff count the s21 row as met on the schematic only. output_match is left out of that configuration and reaches the deck through the top level.
+
+## Magic exited 0 after a Tcl error
+A Tcl error in the layout script left no GDS while Magic still exited 0. The make rule now removes the old GDS first, looks for an error in Magic's log and checks that a new file exists.
