@@ -4,52 +4,81 @@ source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 set rf_length 0.13          ;# M1, M2, Mb, Mr
 set m1_finger 4.0           ;# M1 and Mb
 set m2_finger 2.0           ;# M2 and Mr
-set m1_halves {17 18}       ;# 35 fingers
-set m2_halves {17 18}       ;# under the same columns as M1
-set mirror_fingers 1        ;# Mb and Mr, each in the middle column
+
+# RF block in three columns, west to east, each a lower and an upper island: finger counts,
+# the two strip nets that alternate from the west (source first) and the gate nets.
+#   lower upper  fingers  lower strips  upper strips  gates
+set rf_columns {
+    M1a   M2a    {17 17}  {S X}         {D X}         {G CASC}
+    Mb    Mr     {5 7}    {VSS BD}      {BD IREF}     {GB VC}
+    M1b   M2b    {18 18}  {S X}         {D X}         {G CASC}
+}
 
 # Bias devices in one row, gate contacts to the south. x is from the row's west end;
 # a gate on one of the strip nets is diode-connected.
 #   name  x     finger  length  strips        gate
 set bias_row {
     Msu   0.8   1.0     1.0     {VDD ST}      IREF
-    Mn    3.8   4.0     0.13    {VSS NC}      IREF
-    Mnc   5.6   2.0     0.13    {NC PG}       VC
-    Mc    7.9   2.0     0.13    {ST MD}       ST
-    Md    9.7   10.0    1.0     {MD VSS MD}   MD
+    Mn    3.8   2.0     0.13    {VSS NC}      GB
+    Mnc   5.6   1.4     0.13    {NC PG}       VC
+    Mc    7.5   0.3     0.13    {ST SC}       ST
+    Mt    8.8   4.0     0.13    {VSS MT}      GB
+    Ms    10.8  1.0     0.13    {VSS GB}      GB
 }
-set bias_links {Mn NC Mnc NC  Mc MD Md MD}   ;# neighbouring strips joined in Metal1
+set bias_links {Mn NC Mnc NC}   ;# neighbouring strips joined in Metal1
 
-# Mp1 (drains PG) and Mp2 (drains ST) interleaved on one island, two fingers a drain
-set pmos_finger 6.0
+# Mp1 (drains PG) and Mp2 (drains ST) interleaved on one island, two fingers a drain, with
+# the clamp Mcl on its own island west of them in the same NWell
+set pmos_finger 12.0
 set pmos_length 0.5
 set pmos_strips {VDD PG VDD ST VDD PG VDD ST VDD}
+set clamp {4.0 0.13 {IREF VSS} VC}  ;# Mcl: finger, length, strips, gate
 
 # rhigh, 0.5 um wide, upright at its centre x y: name, length, south end net, north end net
 set resistors {
-    RCHOKE  6.2   G     IREF  2.9   17.7
-    RFILT   20.0  ST    VC    67.5  14.0
-    RCASC   5.0   CASC  VC    71.0  20.0
+    RCHOKE  6.2   G     GB    2.9   17.7
+    RSHIFT  9.0   IREF  GB    71.0  18.0
+    RSTACK  4.0   SC    MT    74.5  18.0
+    RFILT   20.0  ST    VC    78.0  14.0
+    RCASC   5.0   VC    CASC  81.5  18.0
 }
 
-# MIM capacitors in the row under the top edge, west to east: name, side, top plate net
+# MIM capacitors in a row under the bank, west to east: name, side, top plate net
 set mims {
-    CREF   30.0  IREF
+    CREF   30.0  GB
     CCASC  30.0  CASC
     CVC    30.0  VC
 }
-set cext_side 9.2           ;# C_ext, G over S
+set cext_side 10.0          ;# C_ext, G over S
+
+# Decoupling bank of 50 um MIMs in three rows of three on one Metal5 plate (VSS), with RDAMP
+# under CBANK. Each CDAMP is one of the eight parallel copies of the schematic's XCDAMP.
+#   name     column  row  top plate net
+set bank {
+    CBANK    0       0    VDD
+    CDAMP1   1       0    DAMP
+    CDAMP2   2       0    DAMP
+    CDAMP3   0       1    DAMP
+    CDAMP4   1       1    DAMP
+    CDAMP5   2       1    DAMP
+    CDAMP6   0       2    DAMP
+    CDAMP7   1       2    DAMP
+    CDAMP8   2       2    DAMP
+}
+set bank_side 50.0
+set rdamp {50.0 1.0 10}     ;# RDAMP: width, length, copies (the PCell's m, stacked north)
 
 # PLACEMENT
 set rf_origin {7.5 16.0}    ;# lower left of M1's active area
 set bias_gap 5.0            ;# from the RF block's last active edge to the bias row
 set bias_row_y 14.0         ;# bottom of the bias row's active areas
 set pmos_gap 1.5            ;# from the bias row's tie ring to the PMOS NWell
-set channel_y 27.0          ;# Metal4 tracks between the circuits and the MIM row
-set tracks {VDD ST VC CASC IREF VSS}
-set shared_tracks {PG IREF} ;# PG runs at IREF's height, east of IREF's end
-set mim_pitch 31.5          ;# TopMetal1 plates 1.9 um apart (TM1.b asks 1.64)
-# The decoupling bank has the room north of the MIM row, on the same Metal5 plate.
+set channel_y 28.2          ;# Metal4 tracks between the circuits and the bank
+set tracks {MT SC GB PG IREF CASC VC ST VDD VSS}
+set mim_gap 3.8             ;# west of each MIM in the row, the room for its tab
+set bank_x 3.2              ;# west edge of the bank's plate, east of the VDD stack
+set bank_column_gaps {4.0 1.8}  ;# MIM to MIM: DAMP rises between columns 0 and 1
+set bank_row_gap 1.8        ;# keeps TopMetal1 of CBANK 2.2 um from its DAMP neighbour
 
 set output build/layout/lna_core.magic.gds
 
@@ -65,9 +94,6 @@ foreach net $tracks {
     set track_y($net) [expr {$channel_y + 0.6 + 1.2 * $i}]
     incr i
 }
-foreach {net twin} $shared_tracks {
-    set track_y($net) $track_y($twin)
-}
 
 # Each track runs from the westmost to the eastmost point that lands on it.
 array set reach {}
@@ -77,18 +103,12 @@ proc reach {net x} {
 }
 
 proc tracks {} {
-    global reach track_y shared_tracks
+    global reach track_y extent
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set extent($net) [list [expr {max(0.0, [lindex $xs 0] - 0.3)}] [expr {[lindex $xs end] + 0.3}]]
         lassign $extent($net) x1 x2
         shapes::rect m4 $x1 [expr {$track_y($net) - 0.3}] $x2 [expr {$track_y($net) + 0.3}]
-    }
-    foreach {net twin} $shared_tracks {
-        lassign [lsort -real -index 0 [list $extent($net) $extent($twin)]] west east
-        if {[lindex $west 1] + 0.3 > [lindex $east 0]} {
-            error "tracks $net and $twin overlap: $extent($net) and $extent($twin)"
-        }
     }
 }
 
@@ -105,37 +125,53 @@ proc stack {lower upper x y {half 0.2}} {
     shapes::via $lower $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Via1 and Via2 onto a strip at height y, widening its Metal1 a little
-proc strip_stack {x y} {
+# Via1 and Via2 onto a strip, widening its Metal1 a little. On an island too short for it the
+# stack stands higher, clear of the gate bar.
+proc strip_stack {name x} {
+    set y1 [shapes::get $name y1]
+    set y [expr {max(($y1 + [shapes::get $name y2]) / 2.0, $y1 + 0.4)}]
     shapes::via m1 m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    return $y
+}
+
+# Metal3 to TopMetal1 on one box
+proc drop {x1 y1 x2 y2} {
+    shapes::via m3 m5 $x1 $y1 $x2 $y2
+    shapes::topvia $x1 $y1 $x2 $y2
 }
 
 # RF BLOCK
 # M1 over M2 in three columns (M1 and M2 halves, Mb and Mr in the middle), each island with a
 # dummy at both ends. X and BD cross the gap between the rows as straight Metal1 lines.
-# A dummy's gate is tied to the strips beside it, so signoff drops it as a shorted dummy.
+# A dummy's gate is tied to the outer strip beside it, which repeats the net of the island's
+# end strip: signoff drops a dummy only when its gate, source and drain share one net. Mb's
+# west dummy therefore sits on VSS, and every other dummy on the signal net of its end strip.
 proc rf_block {x0 y0} {
-    global rf_length m1_finger m2_finger m1_halves m2_halves mirror_fingers at
+    global rf_length m1_finger m2_finger rf_columns at
     set gap 1.6
     set lower_top [expr {$y0 + $m1_finger}]
     set y2 [expr {$lower_top + $gap}]
     set top [expr {$y2 + $m2_finger}]
     set band1 [expr {$lower_top + 0.3}]
     set band2 [expr {$lower_top + 1.3}]
+    set pitch [expr {$rf_length + 0.38}]
 
-    # islands and tie columns
-    lassign $m1_halves left right
+    # islands, the narrower of each pair centred under the wider, and tie columns
     set x $x0
     set columns {}
-    foreach {lower upper n low_first up_first middle low_gate up_gate} [list \
-            M1a M2a $left S D X G CASC \
-            Mb Mr $mirror_fingers VSS IREF BD IREF VC \
-            M1b M2b $right S D X G CASC] {
-        lassign [shapes::with_dummies [shapes::alternate $low_first $middle $n] $low_gate $n VSS] strips gates
-        shapes::island $lower n $x $y0 $m1_finger $rf_length $strips $gates s
-        lassign [shapes::with_dummies [shapes::alternate $up_first $middle $n] $up_gate $n VSS] strips gates
-        shapes::island $upper n $x $y2 $m2_finger $rf_length $strips $gates n
-        set x [expr {[shapes::get $lower x2] + 0.4}]
+    foreach {lower upper fingers lower_nets upper_nets gates} $rf_columns {
+        lassign $fingers low_n up_n
+        lassign $gates low_gate up_gate
+        set shift [expr {($up_n - $low_n) / 2 * $pitch}]
+        set low_x [expr {$x + max(0.0, $shift)}]
+        set up_x [expr {$x + max(0.0, -$shift)}]
+        set nets [shapes::alternate {*}$lower_nets $low_n]
+        lassign [shapes::with_dummies $nets $low_gate $low_n VSS] strips gates
+        shapes::island $lower n $low_x $y0 $m1_finger $rf_length $strips $gates s
+        set nets [shapes::alternate {*}$upper_nets $up_n]
+        lassign [shapes::with_dummies $nets $up_gate $up_n VSS] strips gates
+        shapes::island $upper n $up_x $y2 $m2_finger $rf_length $strips $gates n
+        set x [expr {max([shapes::get $lower x2], [shapes::get $upper x2]) + 0.4}]
         lappend columns [expr {$x + 0.15}]
         set x [expr {$x + 0.7}]
     }
@@ -163,17 +199,22 @@ proc rf_block {x0 y0} {
         shapes::tie_dummies $island
     }
 
-    # X and BD across the gap
-    foreach {lower upper net} {M1a M2a X Mb Mr BD M1b M2b X} {
-        shapes::extend $lower $net [expr {$y2 + 0.1}]
-        set lines [shapes::strips_of $lower $net]
-        if {[llength $lines] > 1} {
-            shapes::rect m1 [expr {[lindex $lines 0] - 0.13}] $band1 [expr {[lindex $lines end] + 0.13}] $band2
-        }
+    # X across the gap, straight up into M2's strips
+    foreach {lower upper} {M1a M2a M1b M2b} {
+        shapes::extend $lower X [expr {$y2 + 0.1}]
+        set lines [shapes::strips_of $lower X]
+        shapes::rect m1 [expr {[lindex $lines 0] - 0.13}] $band1 [expr {[lindex $lines end] + 0.13}] $band2
     }
     shapes::strap M1a X $band1 $band2 [expr {[lindex [shapes::strips_of M1a X] 0] - 0.15}] \
         [expr {[lindex [shapes::strips_of M1b X] end] + 0.15}]
     shapes::strap M1b X $band1 $band2
+
+    # BD: Mb's and Mr's strips meet on a band in the gap, since Mb's outer strip lies under one
+    # of Mr's IREF strips
+    shapes::extend Mb BD $band2
+    shapes::extend Mr BD $band1
+    set lines [lsort -real [concat [shapes::strips_of Mb BD] [shapes::strips_of Mr BD]]]
+    shapes::rect m1 [expr {[lindex $lines 0] - 0.13}] $band1 [expr {[lindex $lines end] + 0.13}] $band2
 
     # source S and drain D straps
     set s1 [expr {$y0 + 0.4}]
@@ -200,7 +241,7 @@ proc rf_block {x0 y0} {
     foreach half {M2a M2b} {
         shapes::bar_vias $half CASC
     }
-    shapes::bar_vias Mb IREF
+    shapes::bar_vias Mb GB
     shapes::bar_vias Mr VC
 
     # G under the lower row, out to the west for the choke
@@ -234,21 +275,24 @@ proc rf_block {x0 y0} {
     stack m2 m3 $cx [expr {($c1 + $c2) / 2.0}] 0.3
     riser CASC $cx $c1 0.3
 
-    # IREF: Mb's gate and Mr's drains, up column 1
-    lassign [shapes::bar_of Mb IREF] ia1 ia2
+    # GB: Mb's gate, up column 1
+    lassign [shapes::bar_of Mb GB] ba1 ba2
     set mid [expr {$y0 - 0.26}]
-    shapes::rect via2 [expr {$ia1 + 0.03}] [expr {$mid - 0.1}] [expr {$ia2 - 0.03}] [expr {$mid + 0.1}]
-    shapes::rect m3 [expr {$column1 - 0.25}] [expr {$mid - 0.15}] [expr {$ia2 + 0.02}] [expr {$mid + 0.15}]
-    riser IREF $column1 [expr {$mid - 0.15}] 0.25
-    shapes::strap Mr IREF $d1 $d2 [expr {$column1 - 0.25}]
-    shapes::rect via2 [expr {$column1 - 0.15}] [expr {$d1 + 0.05}] [expr {$column1 + 0.15}] [expr {$d2 - 0.05}]
+    shapes::rect via2 [expr {$ba1 + 0.03}] [expr {$mid - 0.1}] [expr {$ba2 - 0.03}] [expr {$mid + 0.1}]
+    shapes::rect m3 [expr {$column1 - 0.25}] [expr {$mid - 0.15}] [expr {$ba2 + 0.02}] [expr {$mid + 0.15}]
+    riser GB $column1 [expr {$mid - 0.15}] 0.25
 
-    # VC: Mr's gate, up column 2
+    # IREF: Mr's drains, up column 2
+    shapes::strap Mr IREF $d1 $d2 "" [expr {$column2 + 0.25}]
+    shapes::rect via2 [expr {$column2 - 0.15}] [expr {$d1 + 0.05}] [expr {$column2 + 0.15}] [expr {$d2 - 0.05}]
+    riser IREF $column2 $d1 0.25
+
+    # VC: Mr's gate, straight up from the middle of its bar
     lassign [shapes::bar_of Mr VC] va1 va2
     set mid [expr {$top + 0.26}]
-    shapes::rect via2 [expr {$va1 + 0.03}] [expr {$mid - 0.1}] [expr {$va2 - 0.03}] [expr {$mid + 0.1}]
-    shapes::rect m3 [expr {$va1 - 0.02}] [expr {$mid - 0.15}] [expr {$column2 + 0.25}] [expr {$mid + 0.15}]
-    riser VC $column2 [expr {$mid - 0.15}] 0.25
+    set vx [expr {($va1 + $va2) / 2.0}]
+    shapes::rect via2 [expr {$vx - 0.1}] [expr {$mid - 0.1}] [expr {$vx + 0.1}] [expr {$mid + 0.1}]
+    riser VC $vx [expr {$mid - 0.15}]
 
     # S to Metal3 over each lower half, joined south of the ring, clear of the G stack
     foreach half {M1a M1b} {
@@ -339,7 +383,6 @@ proc bias_row {x0 y0} {
 
     foreach {name dx w l strips gate} $bias_row {
         set y1 [shapes::get $name y1]
-        set y2 [shapes::get $name y2]
         if {$gate in $strips} {
             # diode: the strips on the gate's net reach down into the widened gate bar
             set xs [shapes::strips_of $name $gate]
@@ -350,24 +393,13 @@ proc bias_row {x0 y0} {
             shapes::rect m1 [expr {min($b1, [lindex $xs 0] - 0.13)}] [shapes::get $name bar1] \
                 [expr {max($b2, [lindex $xs end] + 0.13)}] [shapes::get $name bar2]
         } else {
-            # gate up on Metal3 just east of the island
-            shapes::bar_vias $name $gate
-            set rx [expr {[shapes::get $name x2] + 0.6}]
-            set mid [expr {$y1 - 0.26}]
-            lassign [shapes::bar_of $name $gate] b1 b2
-            shapes::rect m2 $b1 [expr {$mid - 0.17}] [expr {$rx + 0.2}] [expr {$mid + 0.17}]
-            stack m2 m3 $rx $mid 0.17
-            riser $gate $rx [expr {$mid - 0.17}]
+            gate_riser $name $gate
         }
         foreach net [lsort -unique $strips] {
             if {$net eq "VSS"} {
                 shapes::extend $name VSS [expr {$north - 0.1}]
             } elseif {[lsearch -exact $bias_links $net] < 0} {
-                foreach sx [shapes::strips_of $name $net] {
-                    set ym [expr {($y1 + $y2) / 2.0}]
-                    strip_stack $sx $ym
-                    riser $net $sx $ym 0.15
-                }
+                strip_risers $name $net
             }
         }
     }
@@ -381,12 +413,41 @@ proc bias_row {x0 y0} {
     }
 }
 
-# PMOS COPY
+# gate up on Metal3 just east of the island
+proc gate_riser {name gate} {
+    shapes::bar_vias $name $gate
+    set rx [expr {[shapes::get $name x2] + 0.6}]
+    set mid [expr {[shapes::get $name y1] - 0.26}]
+    lassign [shapes::bar_of $name $gate] b1 b2
+    shapes::rect m2 $b1 [expr {$mid - 0.17}] [expr {$rx + 0.2}] [expr {$mid + 0.17}]
+    stack m2 m3 $rx $mid 0.17
+    riser $gate $rx [expr {$mid - 0.17}]
+}
+
+proc strip_risers {name net} {
+    foreach sx [shapes::strips_of $name $net] {
+        set ym [strip_stack $name $sx]
+        riser $net $sx $ym 0.15
+    }
+}
+
+# PMOS COPY AND CLAMP
 proc pmos_pair {x0 y0} {
-    global pmos_finger pmos_length pmos_strips
+    global pmos_finger pmos_length pmos_strips clamp
+
+    # clamp
+    lassign $clamp w l strips gate
+    shapes::island Mcl p $x0 $y0 $w $l $strips [list $gate] s
+    gate_riser Mcl $gate
+    foreach net $strips {
+        strip_risers Mcl $net
+    }
+
+    # copy
+    set xp [expr {[shapes::get Mcl x2] + 1.6}]
     set count [expr {[llength $pmos_strips] - 1}]
     lassign [shapes::with_dummies $pmos_strips PG $count VDD] strips gates
-    shapes::island Mp p $x0 $y0 $pmos_finger $pmos_length $strips $gates s
+    shapes::island Mp p $xp $y0 $pmos_finger $pmos_length $strips $gates s
     set x2 [shapes::get Mp x2]
     set y2 [shapes::get Mp y2]
 
@@ -404,7 +465,7 @@ proc pmos_pair {x0 y0} {
     set y [expr {$y0 + 0.4}]
     foreach net {VDD PG ST} rise {0.6 3.0 6.0} {
         shapes::strap Mp $net $y [expr {$y + $band}]
-        set rx [expr {$x0 + $rise}]
+        set rx [expr {$xp + $rise}]
         stack m2 m3 $rx [expr {$y + $band / 2.0}] 0.2
         riser $net $rx [expr {$y + $band / 2.0}]
         set y [expr {$y + $band + 0.8}]
@@ -413,44 +474,163 @@ proc pmos_pair {x0 y0} {
     # Mp1's gate to its drain, the ring to VDD
     shapes::bar_vias Mp PG
     set mid [expr {$y0 - 0.26}]
-    stack m2 m3 [expr {$x0 + 3.0}] $mid 0.17
-    shapes::rect m3 [expr {$x0 + 2.8}] [expr {$mid - 0.17}] [expr {$x0 + 3.2}] [expr {$y0 + 3.0}]
-    stack m1 m3 [expr {$x0 + 0.6}] [expr {$ry2 - 0.25}] 0.2
+    stack m2 m3 [expr {$xp + 3.0}] $mid 0.17
+    shapes::rect m3 [expr {$xp + 2.8}] [expr {$mid - 0.17}] [expr {$xp + 3.2}] [expr {$y0 + 3.0}]
+    stack m1 m3 [expr {$xp + 0.6}] [expr {$ry2 - 0.25}] 0.2
 }
 
 # MIM ROW
-# One Metal5 plate (VSS) under every capacitor, on the VSS track; each top plate reaches its
-# track through a TopMetal1 tab and TopVia1.
-proc mim_row {} {
-    global mims mim_pitch track_y
-    set bottom [expr {$track_y(VSS) - 0.3}]
-    set x 0.15
-    set tallest 0
+# The three MIMs stand over the bias circuits and the channel, their plates up against the
+# bank's. Each top plate reaches its track through a TopMetal1 tab west into the gap before it,
+# far enough from the neighbour's TopMetal1 (TM1.b) and with its Metal5 pad clear of both plates.
+proc mim_row {x0 top} {
+    global mims mim_gap track_y
+    set x $x0
     foreach {name side net} $mims {
-        set tallest [expr {max($tallest, $side)}]
-        set cx [expr {$x + $mim_pitch / 2.0 - 0.15}]
-        set cy [expr {$bottom + $side / 2.0 + 0.6}]
+        set west [expr {$x + $mim_gap}]
+        set cx [expr {$west + $side / 2.0}]
+        set cy [expr {$top - $side / 2.0}]
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
         box values 0 0 0 0
         getcell $cell child 0 0 parent ${cx}um ${cy}um
         identify $name
 
-        # tab from the top plate down to the track
-        set tx [expr {$cx - $side / 2.0 + 5.0}]
+        # tab
+        set tx [expr {$west - 1.65}]
         set ty $track_y($net)
-        shapes::rect m6 [expr {$tx - 1.0}] [expr {$ty - 0.63}] [expr {$tx + 1.0}] [expr {$cy - $side / 2.0 + 1.0}]
+        shapes::rect m6 [expr {$tx - 0.63}] [expr {$ty - 0.9}] [expr {$west + 1.0}] [expr {$ty + 0.9}]
         shapes::topvia [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
         shapes::rect via4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
         reach $net $tx
-        set x [expr {$x + $mim_pitch}]
+        set x [expr {$west + $side}]
     }
-    set east [expr {$x - 0.15}]
-    reach VSS 0.45
-    reach VSS [expr {$east - 0.3}]
-    set top [expr {$bottom + $tallest + 1.2}]
-    shapes::rect m5 0.15 $bottom $east $top
-    shapes::rect via4 0.2 [expr {$bottom + 0.05}] [expr {$east - 0.05}] [expr {$bottom + 0.55}]
-    shapes::pin VSS m5 0.15 [expr {$top - 1.0}] 2.15 $top
+
+    # bottom plates up to the bank's
+    shapes::rect m5 [expr {$x0 + $mim_gap - 0.6}] [expr {$top + 0.6}] [expr {$x + 0.6}] [expr {$top + 0.7}]
+}
+
+# DECOUPLING BANK
+# The plates' Metal5 rims and the gaps between them are one VSS plate, whose south rim lies on
+# the VSS track. VDD comes up the west edge to CBANK's TopMetal1; DAMP rises between columns 0
+# and 1, where the Metal5 plate is cut back around its pad.
+proc bank {x0 y0} {
+    global bank bank_side bank_column_gaps bank_row_gap rdamp track_y at
+    set plate [expr {$bank_side + 1.2}]
+    set xs [list $x0]
+    foreach gap $bank_column_gaps {
+        lappend xs [expr {[lindex $xs end] + $plate + $gap - 1.2}]
+    }
+    set ys [list $y0]
+    for {set row 1} {$row < 3} {incr row} {
+        lappend ys [expr {[lindex $ys end] + $plate + $bank_row_gap - 1.2}]
+    }
+    set east [expr {[lindex $xs end] + $plate}]
+    set north [expr {[lindex $ys end] + $plate}]
+    set at(bank_east) $east
+
+    foreach {name column row net} $bank {
+        set cx [expr {[lindex $xs $column] + $plate / 2.0}]
+        set cy [expr {[lindex $ys $row] + $plate / 2.0}]
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $bank_side l $bank_side]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${cx}um ${cy}um
+        identify $name
+        set top_net($column,$row) $net
+    }
+
+    # RDAMP under CBANK: the PCell stacks its copies north at a pitch of the length plus 1.38 um,
+    # each with its ends on Metal2 pads 0.24 um beyond the body.
+    lassign $rdamp width length copies
+    set pitch [expr {$length + 1.38}]
+    set first [expr {-($copies * $pitch - 1.38) / 2.0}]
+    set rx [expr {$x0 + $plate / 2.0}]
+    set ry [expr {$y0 + 14.0}]
+    set cell [magic::gencell_makecell sg13g2::rhigh w $width l $length m $copies bar 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${rx}um ${ry}um
+    identify RDAMP
+    set south_pads {}
+    set north_pads {}
+    for {set k 0} {$k < $copies} {incr k} {
+        set body [expr {$ry + $first + $k * $pitch}]
+        lappend south_pads [expr {$body - 0.24}]
+        lappend north_pads [expr {$body + $length + 0.24}]
+    }
+
+    # RDAMP's ends: two interleaved Metal3 combs, VDD from the south and DAMP from the north
+    set south_top [expr {[lindex $south_pads 0] - 0.485}]
+    set north_bottom [expr {[lindex $north_pads end] + 0.485}]
+    set span [expr {$width / 2.0 - 1.0}]
+    set fingers [expr {int(2 * $span / 2.4)}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set fx [expr {$rx - $span + 2.4 * $i}]
+        if {$i % 2 == 0} {
+            set pads $south_pads
+            set y1 [expr {$south_top - 0.5}]
+            set y2 [expr {[lindex $pads end] + 0.235}]
+        } else {
+            set pads $north_pads
+            set y1 [expr {[lindex $pads 0] - 0.235}]
+            set y2 [expr {$north_bottom + 0.5}]
+        }
+        shapes::rect m3 [expr {$fx - 0.5}] $y1 [expr {$fx + 0.5}] $y2
+        foreach pad $pads {
+            shapes::rect via2 [expr {$fx - 0.3}] [expr {$pad - 0.1}] [expr {$fx + 0.3}] [expr {$pad + 0.1}]
+        }
+    }
+
+    # VDD: south comb west to a stack on the west edge, down to the VDD track and up to a
+    # TopMetal1 stub on CBANK's plate, which carries the pin
+    set vy1 [expr {$south_top - 1.0}]
+    set vy2 [expr {$vy1 + 8.0}]
+    shapes::rect m3 0.4 $vy1 [expr {$rx + $span + 0.5}] $south_top
+    drop 0.4 $vy1 2.6 $vy2
+    shapes::rect m4 0.4 [expr {$track_y(VDD) - 0.3}] 2.6 $vy1
+    reach VDD 1.5
+    set plate_top [expr {$y0 + $plate - 0.8}]
+    shapes::rect m6 0.0 [expr {$vy1 - 0.32}] [expr {$x0 + 1.6}] $plate_top
+    shapes::pin VDD m6 0.0 [expr {$plate_top - 5.0}] 2.0 $plate_top
+
+    # DAMP: north comb east into the gap, up to TopMetal1 and onto CDAMP1
+    set gap_west [expr {[lindex $xs 0] + $plate}]
+    set gap_east [lindex $xs 1]
+    set tx [expr {$gap_west + 1.65}]
+    set dy1 $north_bottom
+    set dy2 [expr {$dy1 + 5.0}]
+    shapes::rect m3 [expr {$rx - $span - 0.5}] $north_bottom [expr {$tx + 0.31}] [expr {$north_bottom + 1.0}]
+    drop [expr {$tx - 0.31}] $dy1 [expr {$tx + 0.31}] $dy2
+    shapes::rect m6 [expr {$tx - 0.63}] [expr {$dy1 - 0.32}] [expr {$gap_east + 1.6}] [expr {$dy2 + 0.32}]
+
+    # Metal5 between the plates, cut back 0.6 um around the DAMP pad
+    shapes::rect m5 $gap_west $y0 $gap_east [expr {$dy1 - 0.6}]
+    shapes::rect m5 $gap_west [expr {$dy2 + 0.6}] $gap_east $north
+    for {set column 1} {$column < [llength $xs] - 1} {incr column} {
+        shapes::rect m5 [expr {[lindex $xs $column] + $plate}] $y0 [lindex $xs [expr {$column + 1}]] $north
+    }
+    for {set row 0} {$row < [llength $ys] - 1} {incr row} {
+        shapes::rect m5 $x0 [expr {[lindex $ys $row] + $plate}] $east [lindex $ys [expr {$row + 1}]]
+    }
+    shapes::rect m5 0.0 [lindex $ys 1] $x0 $north
+    shapes::pin VSS m5 0.0 [expr {[lindex $ys 1] + 2.0}] 2.0 [expr {[lindex $ys 1] + 7.0}]
+
+    # CDAMP top plates joined across each gap between two of them
+    set strap 10.0
+    foreach {name column row net} $bank {
+        set x1 [lindex $xs $column]
+        set y1 [lindex $ys $row]
+        set east_net [lindex [array get top_net [expr {$column + 1}],$row] 1]
+        set north_net [lindex [array get top_net $column,[expr {$row + 1}]] 1]
+        if {$net eq "DAMP" && $east_net eq "DAMP"} {
+            set cy [expr {$y1 + $plate / 2.0}]
+            shapes::rect m6 [expr {$x1 + $plate - 1.6}] [expr {$cy - $strap}] \
+                [expr {[lindex $xs [expr {$column + 1}]] + 1.6}] [expr {$cy + $strap}]
+        }
+        if {$net eq "DAMP" && $north_net eq "DAMP"} {
+            set cx [expr {$x1 + $plate / 2.0}]
+            shapes::rect m6 [expr {$cx - $strap}] [expr {$y1 + $plate - 1.6}] \
+                [expr {$cx + $strap}] [expr {[lindex $ys [expr {$row + 1}]] + 1.6}]
+        }
+    }
 }
 
 # CORE
@@ -477,13 +657,18 @@ foreach {name length south north x y} $resistors {
     }
 }
 
-mim_row
-reach VDD 0.0
+set bank_y [expr {$track_y(VSS) - 0.3}]
+mim_row [expr {$at(rf_x_end) + 3.5}] [expr {$bank_y - 0.7}]
+bank $bank_x $bank_y
 reach IREF 0.0
+reach VSS [expr {$at(bank_east) - 0.6}]
 tracks
 
+# VSS track to the plate's south rim
+lassign $extent(VSS) x1 x2
+shapes::rect via4 [expr {$x1 + 0.05}] [expr {$bank_y + 0.05}] [expr {$x2 - 0.05}] [expr {$bank_y + 0.55}]
+
 # PINS
-shapes::pin VDD m4 0.0 [expr {$track_y(VDD) - 0.3}] 1.0 [expr {$track_y(VDD) + 0.3}]
 shapes::pin IREF m4 0.0 [expr {$track_y(IREF) - 0.3}] 1.0 [expr {$track_y(IREF) + 0.3}]
 lassign $at(d_pin) d1 d2
 shapes::pin D m4 $d1 0 $d2 1.0

@@ -31,6 +31,10 @@ def add_rhigh_layers(layout, top):
         return 0
     poly = (region(GATPOLY) + bodies).merged().interacting(bodies)
     grown = poly.sized(round(GROW / dbu))
+
+    # The copies that one PCell stacks (m above 1) stand 0.16 um apart once grown, closer than
+    # EXTB.b allows, so such gaps are filled.
+    grown = grown.sized(round(CLOSE / dbu)).sized(-round(CLOSE / dbu))
     for pair in (EXTBLOCK, NSD):
         top.shapes(layout.layer(*pair)).insert(grown)
 

@@ -46,19 +46,22 @@ The core `lna_core` is drawn in Magic by `layout/lna_core.tcl`, with its sizes a
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-M1 lies under M2 in three columns. The outer columns hold the halves of M1 and M2 (17 and 18 fingers), and the middle one holds Mb under Mr on their own active areas, so no diffusion is shared with M1. Every island has a dummy at each end whose gate is tied to the strips beside it. The cascode node X crosses from M1 to M2 as straight Metal1 lines. G, S and D leave on the south edge, with C_ext under M1. The bias row, the PMOS copy and the filter resistors stand east of the RF devices, and the bias nets run on Metal4 tracks under the row of 30 um MIM capacitors, whose bottom plates form one VSS plate on Metal5. The room north of that row is kept for the decoupling bank.
+M1 lies under M2 in three columns. The outer columns hold the halves of M1 and M2 (17 and 18 fingers), and the middle one holds the five fingers of Mb under the seven of Mr, each on its own active area, so no diffusion is shared with M1. Every island has a dummy at each end whose gate, source and drain are on the net of the island's end strip, since LVS drops a dummy only when all three share one net. That puts Mb's west dummy on VSS and every other dummy on a signal net. The cascode node X crosses from M1 to M2 as straight Metal1 lines. G, S and D leave on the south edge, with C_ext under M1.
+
+The bias row, the PMOS copy with the clamp Mcl in its NWell, and the rhigh resistors stand east of the RF devices, under the row of three 30 um MIM capacitors, and the bias nets run on Metal4 tracks beneath the same row. The decoupling bank fills the north of the core: CBANK and the eight copies of CDAMP in three rows of three 50 um MIMs, whose bottom plates form one VSS plate on Metal5, with the ten RDAMP resistors (one PCell stacked ten high) under CBANK. VDD reaches CBANK's top plate on a TopMetal1 stub at the west edge, where the VDD and VSS pins are.
 
 | Figure | Value | Run |
 |---|---|---|
-| Core size | 94.5 x 64.5 um (6095 um2) | `signoff run signoff/lna_core.toml` |
+| Core size | 160.2 x 194.1 um (31095 um2) | `signoff run signoff/lna_core.toml` |
 | DRC in the kit's KLayout deck | 0 errors | same |
-| LVS | matched | same |
-| S21 at 2.44 GHz, extracted, over the five corners | 13.04 dB (ss_hot) to 14.98 dB (ff_cold) | same |
-| S21 at 2.44 GHz, extracted, tt | 14.27 dB | `signoff sim signoff/sarwi.toml sp --corner tt --samples 0` |
-| S11 at 2.44 GHz, extracted, tt | -12.56 dB | same |
-| S11, worst from 2.400 to 2.4835 GHz, extracted, tt | -10.77 dB | same |
+| LVS | matched, 25 devices and 6 ports | same |
+| Wiring capacitance, extracted | 743 fF | same |
+| S21 at 2.44 GHz, extracted, over the five corners | 11.42 dB (ss_hot) to 12.99 dB (ff_cold) | same |
+| S21 at 2.44 GHz, extracted, tt | 12.50 dB | `signoff sim signoff/sarwi.toml sp --corner tt --samples 0` |
+| S11 at 2.44 GHz, extracted, tt | -32.60 dB | same |
+| S11, worst from 2.400 to 2.4835 GHz, extracted, tt | -22.45 dB | same |
 
-The input match has not been re-centred on the extraction yet. The same tt run on the schematic, without the wire loads, gives 12.42 dB of S21 and -16.24 dB of S11 in band.
+The same tt run with `--schematic`, without the wire loads, gives 10.67 dB of S21 and -15.51 dB of S11 in band.
 
 ## Set-up and use
 
@@ -69,7 +72,7 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and prints
 bash tools/setup.sh && make test      # tests: pytest, then signoff run on each configuration
 ```
 
-`make rules` measures two of the kit's layout rules again on the drawn core in `build/layout/lna_core.gds`: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS. The core is not drawn yet, so it is not part of `make test`.
+`make rules` measures two of the kit's layout rules again on the drawn core in `build/layout/lna_core.gds`: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS. `make test` runs it through the planted fault of `signoff/lna_core.toml`, which needs it to pass on the core as drawn and to fail on LU.b with the patch applied.
 
 `make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
 
