@@ -9,14 +9,14 @@
 
 * INPUT MATCH
 XPADIN RFIN VSS rf_pad
-XLG RFIN G inductor_q10 l=10.5n
+XLG RFIN G inductor_q10 l=10.35n
 XLS S VSS inductor_q10 l=1.1n
 
 * CORE
 XCORE G S D VDD VSS IREF lna_core
 
 * OUTPUT TANK AND MATCH
-XLD VDD D inductor_q10 l=12n
+XLD VDD D inductor_q10 l=11.6n
 XMATCH D RFOUT VSS output_match
 XPADOUT RFOUT VSS rf_pad
 
