@@ -48,7 +48,8 @@ DEVICES = {
     },
     "output_match": {
         "XCD1": ("D RFOUT", "cap_cmim", "13.7u", "13.7u", None),
-        "XCD2": ("RFOUT VSS", "cap_cmim", "13.3u", "13.3u", None),
+        "XCD2": ("SHUNT VSS", "cap_cmim", "13.3u", "13.3u", None),
+        "XRCD2": ("RFOUT SHUNT VSS", "rsil", "2u", "2u", None),
     },
 }
 
