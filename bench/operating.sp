@@ -24,7 +24,7 @@ if abs(v(xdut.xcore.gb) - v(xdut.g)) < 1e-4
   let vds_mnc_mv = (v(xdut.xcore.pg) - v(xdut.xcore.nc))*1e3
   let vsd_mp1_mv = (v(vdd) - v(xdut.xcore.pg))*1e3
   let vsd_mp2_mv = (v(vdd) - v(xdut.xcore.st))*1e3
-  let vds_mc_mv = (v(xdut.xcore.st) - v(xdut.xcore.mt))*1e3
+  let vds_mc_mv = (v(xdut.xcore.st) - v(xdut.xcore.sc))*1e3
   let vds_mt_mv = v(xdut.xcore.mt)*1e3
   print supply_ua m1_ua a_mv gb_mv vc_mv vds_m1_mv vds_m2_mv vds_mb_mv vds_mr_mv vds_mn_mv vds_mnc_mv vsd_mp1_mv vsd_mp2_mv vds_mc_mv vds_mt_mv
 end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of sarwi was reviewed before any design work, and a second reading of the plan followed later. The table keeps each finding that held for the plan, its severity, the fix, and the test or run that covers it. Figures are schematic. Runs named ``records`` come from ``make records`` (outside CI), and runs named ``sign-off`` from ``signoff run signoff/sarwi.toml``.
+The plan of sarwi was reviewed before any design work, the first whole circuit was reviewed once it ran, and the revised plan for the drawn core was read again. The table keeps each finding that held, its severity, the fix, and the test or run that covers it. Runs named ``sign-off`` come from ``signoff run signoff/sarwi.toml``, where the core is the extracted layout and the output match its schematic; ``records`` from ``make records``, ``crossings`` from ``make crossings`` and ``feed sweep`` from ``make feed_sweep``, all outside CI. Every figure says whether it is extracted or schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +15,28 @@ The plan of sarwi was reviewed before any design work, and a second reading of t
    * - R1
      - high
      - A drawn core could be shorted, or never simulated extracted, while the models configuration stays green.
-     - The core gets its layout key in ``signoff/sarwi.toml`` and its own analog configuration once drawn.
-     - Not built yet: ``core_layout`` and ``lna_core_analog_config`` in ``signoff/pending``.
+     - The core has its layout key in ``signoff/sarwi.toml`` and its own analog configuration ``signoff/lna_core.toml``.
+     - Closed. ``signoff run signoff/lna_core.toml`` ends SIGNOFF PASS with zero DRC errors, an LVS match of 25 devices and six ports, and S21 of 11.4 to 13.0 dB on the extraction at the five corners. Every row of the sign-off simulates the extracted core (extracted S21 at tt 12.38 dB, against 10.43 dB for the schematic).
    * - R2
      - high
      - A large Ct with Lg near 7 nH loses gain and noise, and S21 at ss_hot falls under 9 dB.
-     - Lg 9.75 nH, Ld 12 nH, M2 at half of M1's width. The sizing solves Zin = Rs with Cgd of M1 and the cascode node.
-     - Sign-off: S21 12.35 dB at tt and 11.62 dB at ss_hot. ``python3 -m sizing.lna`` gives Ls 0.57 nH and C_ext 182 fF for the same Lg, against 0.6 nH and 128 fF in the schematic, whose 40 fF of gate wire load takes most of the difference. The sizing comparison with ngspice at twelve points is not built (``table1_comparison``).
+     - Lg 10.35 nH, Ld 11.6 nH, M2 at half of M1's width. The match is sized with Cgd of M1 and the cascode node in place.
+     - Sign-off, extracted: S21 12.38 dB at tt and 11.52 dB at ss_hot. The sizing comparison with ngspice at twelve points is not built (``table1_comparison``).
    * - R3
      - medium
      - NF at ss_hot could reach 4.0 to 4.3 dB before extraction.
      - NF is budgeted at ss_hot.
-     - Records, noise budget (F - 1 by device, against the planned budget): at tt M1 0.69 (0.33), M2 0.22 (0.04), Lg 0.31 (0.29), Ld 0.04, Ls 0.01 (0.04), Rchoke 0.03 (0.02), NF 3.63 dB. At ss_hot M1 0.80, M2 0.26, Lg 0.38, NF 4.03 dB. The sizing's five-source NF model is not built (``sizing_search``). M1 and M2 are over budget, see the failure notes.
+     - Sign-off, extracted: NF 2.52 dB at tt, 2.94 dB at ss_hot, 3.02 dB at ss_hot_bcs. Records, noise budget on the schematic (one ng=35 M1 with the RF model's 40 ohm gate offset), F - 1 at tt: M1 0.59, M2 0.25, Lg 0.33, Ld 0.06, Ls 0.02, Rchoke 0.03, NF 3.60 dB. The budget cannot group the extracted fingers, which are renumbered.
    * - R4
      - medium
      - Extra 50 ohm resistors beside the .sp ports misread S11 and S21.
      - The sp deck has only its two ports and the 100 pF blocking capacitor.
-     - ``tests/test_sp_bench.py`` runs the sp deck on a 50 ohm through line: S21 within 0.05 dB of 0, S11 under -30 dB. Sign-off at tt: sp.s21_db 12.351 dB and tone.gain_db 12.361 dB.
+     - ``tests/test_sp_bench.py`` runs the sp deck on a 50 ohm through line. Sign-off at tt, extracted: sp.s21_db 12.38 dB and tone.gain_db 12.39 dB.
    * - R5
      - medium
-     - Mb among M1's fingers either shorts M1's source to VSS or sits unmatched.
-     - Mb on its own island with dummies, M1 in two halves.
-     - Not built yet: ``core_layout``.
+     - MB among M1's fingers either shorts M1's source to VSS or sits unmatched.
+     - MB on its own island at the centre of M1's array with a dummy at each end, M1 in two halves with end dummies, MR above MB the same way.
+     - Closed by the layout and its LVS match in ``signoff/lna_core.toml``. The planted layout fault is a tap without its contact, caught by the own LU.b script.
    * - R6
      - medium
      - A model transconductance from a DC sweep misses the cascode node.
@@ -45,25 +45,95 @@ The plan of sarwi was reviewed before any design work, and a second reading of t
    * - R7
      - high
      - A power run ramped from 0 V with an ideal reference sends node A to 200 V, and an early window reads the settling bias.
-     - The power bench starts from a true operating point and prints a positive figure. A start-up bench ramps VDD, then the reference.
-     - Sign-off: power 0.950 mW at tt. Startup settles in 13.4 us at tt and 18.6 us at ss_cold, node A never above VDD. The first start-up runs found the loop would not start, see the failure notes.
+     - The power bench starts from a true operating point. The start-up bench ramps the supply and the reference in four orders.
+     - Sign-off, extracted: power 0.983 mW at tt. Start-up settles in 8.1 to 18.7 us at the five corners (locked row startup).
    * - R8
      - medium
      - A failed operating point becomes a transient one, and every figure is that of a starved M1.
-     - Each bench prints only when the choke carries no DC (under 0.1 mV).
-     - Records: sp, noise, supply, power, tone, twotone and operating rerun at tt with ``noopiter gminsteps=0 srcsteps=0``. Each fell back to the transient operating point (in the sp run the choke then carries 4.7 mV) and printed no figure. ``tests/test_sp_bench.py`` also shows the guard on a leaking gate. The start-up bench starts unpowered and reads its guard at the end of the run.
+     - Each bench prints only when the choke carries no DC (under 0.1 mV between GB and G).
+     - Records, extracted: sp, noise, supply, power, tone and operating rerun at tt with ``noopiter gminsteps=0 srcsteps=0`` each fell back to the transient operating point and printed no figure. ``tests/test_sp_bench.py`` also shows the guard on a leaking gate.
    * - R9
      - medium
      - A resistor-fed diode stack starves VDS of M1 at ss_hot and at fast, hot, low supply.
-     - The stack is fed from a PMOS copy of the reference, Md sets VDS of M1, and VDS - VDSAT is at least 40 mV for M1, Mr and Mb.
-     - Records, operating table (stack current, VDS - VDSAT of M1 / Mr / Mb, VDD - Vcasc): tt 20.2 uA, 143 / 76 / 106 mV, 357 mV. ss_cold 16.3 uA, 213 / 127 / 191 mV, 91 mV. ss_hot 19.2 uA, 131 / 90 / 99 mV, 211 mV. ff_cold 21.0 uA, 161 / 69 / 123 mV, 496 mV. At ss_cold Mp2 leaves saturation and the stack loses a fifth of its current, with the margins still held. The crossings are not run yet (``crossings``).
+     - The stack is fed from a PMOS copy of the reference, and VDS - VDSAT is at least 40 mV for every device.
+     - Records and crossings: see D3.
    * - R10
      - medium
      - The IM3 slope at default tolerances would measure the solver.
-     - Slope run 6 dB higher, reltol 1e-5, 1 ps steps.
-     - Records, twotone at tt: iip3_dbm -7.219 dBm at reltol 1e-3 and -7.194 dBm at 1e-6 (within 0.3 dB). im3_slope is 2.56 at both, outside 3 +- 0.1, because fifth-order terms already show at -29 dBm. At -45 and -39 dBm the slope is 2.97 and IIP3 -7.5 dBm. One twotone deck (two runs) takes 28 to 36 s. The whole sign-off takes 38 s of wall time and 3 min 14 s of CPU on 8 cores.
+     - Reltol 1e-5 and 1 ps steps, slope run 6 dB below the -35 dBm run (D8).
+     - Closed at its edge. Records, extracted at tt: iip3_dbm -9.15 dBm, im3_slope 2.90 between -41 and -35 dBm, IIP3 -9.52 dBm at -45 dBm (0.37 dB away). Schematic at tt, reltol 1e-3, 1e-5 and 1e-6: iip3_dbm -6.36, -6.34 and -6.34 dBm, im3_slope 2.91, 2.92 and 2.91.
    * - S1
      - medium
      - The wires between the core, the inductors and the output match carried no load, so the sp bench could pass S11 while the real input is detuned.
-     - Wire loads of the kit (cparasitic) in ``spice/lna.spice`` at G (30 fF), S (20 fF), D (30 fF) and RFOUT (20 fF), outside the core so that an extraction of the core does not count them twice, and the match sized with them.
-     - Records: with the same sizes and the four wire loads taken out, S11 in band moves from -18.2 to -12.2 dB at tt, so the loads are part of the match. Every row of the sign-off runs with them.
+     - Wire loads of the kit (cparasitic) in ``spice/lna.spice`` at G (30 fF), S (20 fF), D (30 fF) and RFOUT (20 fF), outside the core. The core's own wire loads left its schematic once it was drawn, and its extraction carries 743 fF of wiring.
+     - Every row of the sign-off runs with the outside loads and the extracted core.
+   * - D1
+     - high
+     - The extracted M1 is simulated finger by finger with about 1 ohm of gate resistance where the schematic's one instance carries 40 ohm, so a match that leans on the gate resistance detunes.
+     - The real part of Zin comes from gm Ls / Ct: Ls 1.1 nH, C_ext 150 fF, Lg 10.35 nH, centred on the extraction (S11 least at 2.4425 GHz at tt, extracted).
+     - Records, S11 in band / S21 / NF, schematic against extracted: tt -16.9 / 10.43 / 3.60 against -24.1 dB / 12.38 dB / 2.52 dB; ss_cold -14.4 / 11.07 / 2.81 against -18.2 / 12.60 / 1.95; ss_hot -16.8 / 10.04 / 4.00 against -24.6 / 11.52 / 2.94; ss_hot_bcs -19.1 / 9.56 / 4.21 against -15.3 / 11.82 / 3.02; ff_cold -16.7 / 10.22 / 3.06 against -23.2 / 12.53 / 2.02. The extracted figures are the ones signed off.
+   * - D2
+     - medium
+     - Hot devices with small capacitors were no corner, and there the match is worst.
+     - A fifth locked corner, ss_hot_bcs.
+     - Sign-off, extracted: S11 in band -15.3 dB and NF 3.02 dB at ss_hot_bcs, the worst corner for both.
+   * - D3
+     - medium
+     - Mp2 was 25 mV into triode at ss_cold, and MB and MR fell under 40 mV of margin at ff, 85 C, 1.08 V.
+     - See D10. The operating bench reads VDS of every device from net voltages, the saturation bench reads VDSAT from the schematic.
+     - Records, extracted VDS less schematic VDSAT, least margin: tt 114 mV (MB), ss_cold 80 mV (Mp2), ss_hot 91 mV (Mp2), ss_hot_bcs 74 mV (MB), ff_cold 105 mV (MB). Crossings: ff, 85 C, 1.08 V with typical, wcs and bcs passives 88, 83 and 62 mV (MR, MR, MB); ss, -40 C, bcs 92 mV (M1); ff, -40 C, 1.32 V, wcs 173 mV; tt at -40 C 131 mV and at 85 C 99 mV.
+   * - D4
+     - medium
+     - With the reference before the supply, or both ramping together, node A and M1's gate rose to 1.6 to 6.9 V.
+     - A PMOS clamp MCL from node A to VSS with its gate on the cascode bias VC: it sinks the reference until the bias loop runs, whatever the supply does, and is off once VC rises. The start-up device MSU has its gate on node A.
+     - Sign-off, extracted, node A's peak against the 1.65 V gate rating of the SG13G2 Process Specification, Section 2.1: supply then reference at most 1.29 V, reference 20 us before the supply 1.19 V, both over 100 us 1.03 V, supply dip to 0.9 V 0.79 V (each worst at ss_cold). Crossings: at most 1.24 V. Clamp leakage once biased (saturation bench): 7.7 pA at ff, 85 C, 1.08 V.
+   * - D5
+     - medium
+     - Mismatch sample 85 of 100 had a false DC solution, and a longer run would fail on a missing figure.
+     - The new reference and stack give one operating point; the choke guard stays.
+     - Records, extracted, 100 samples at tt: every sample of operating, sp and noise printed. S21 11.76 to 12.84 dB (sigma 0.22 dB), S11 in band -24.8 to -22.1 dB, NF 2.44 to 2.63 dB.
+   * - D6
+     - medium
+     - MB was one finger, so M1's current had a sigma of 9.1% and a third of parts exceeded 1.0 mW.
+     - MB of five M1-identical fingers at 100 uA, copy and stack at 8 uA each, and 5 uA through the level shift.
+     - Records, extracted, 100 samples at tt: M1 current mean 698.5 uA, sigma 4.24%; supply current mean 820 uA (0.984 mW), sigma 3.7%. On the schematic, where MB and M1 are one instance each, the sigma is 6.3% (failure notes).
+   * - D7
+     - medium
+     - With no VDD decoupling in the core, 1 nH of supply wiring moved S22 from -28 to -10.5 dB.
+     - The fixture's supply feed carries 1 nH with its 0.5 ohm, and the core carries a VDD bank.
+     - Every sign-off bench runs with the 1 nH feed. K at least 5.86 and Delta at most 0.9963 at the five corners, extracted.
+   * - D8
+     - low
+     - The slope pair -35 and -29 dBm lies outside the cubic region.
+     - The -35 dBm IIP3 stays; the slope run moves to -41 dBm and, being slow on the extraction, to the records.
+     - See R10.
+   * - D9
+     - high
+     - The feed's inductance and an on-chip bank form a parallel resonance that can sit in the band.
+     - 34 pF of MIM, of which 30 pF sits behind RDAMP (about 3 ohm), which keeps the resonance at or under 1.82 GHz for feeds from 0.3 nH up.
+     - Feed sweep, schematic, feed 0.3 / 0.5 / 1 / 2 nH: S21 at tt 11.77 / 11.76 / 11.85 / 11.91 dB, at ss_hot_bcs 10.99 / 11.06 / 11.17 / 11.22 dB; NF spread 0.004 dB at tt and 0.009 dB at ss_hot_bcs; resonance 1.82 / 1.31 / 0.88 / 0.62 GHz at tt with a peak impedance of 4.4 to 21.7 ohm.
+   * - D10
+     - high
+     - VSD of Mp2 and VDS of MB share VDD - VGS of MR, and a fixed diode stack moves VDS of MB by 125 mV over the corners. The review also missed that MR's own margin binds: at ff, 85 C, 1.08 V, VGS of MB (414 mV) cannot hold both VDSATs and their margins.
+     - The reference enters node A, 85 to 220 mV above the gate node GB (RSHIFT and the diode MS). The stack is MC over RSTACK over MT, a wide replica of M1 in deep triode at GB, so VC follows VDSAT of M1. Mp1 and Mp2 are 48 um by 0.5 um.
+     - See D3. Before the layout was redrawn, the saturation bench ran at the five corners on the schematic, with a least margin of 74 mV (MB at ss_hot_bcs).
+   * - D11
+     - medium
+     - Device probes need the schematic's instance names, so the operating bench could not run on the extraction.
+     - The operating bench reads net voltages and currents outside the core. The saturation bench reads VDSAT from a schematic run.
+     - Records: both benches at the five corners and the crossings, combined by ``tools/figures.py margins``.
+   * - D12
+     - medium
+     - A larger MB needs a larger reference, and a diode clamp wide enough for it leaks.
+     - Reference 105 uA, copy and stack 8 uA each, a PMOS clamp that is off by its gate once biased.
+     - Sign-off, extracted: power 0.983 mW at tt. Records: clamp leakage at most 7.7 pA (ff, 85 C), M1 current sigma 4.24%.
+   * - D13
+     - medium
+     - Extracted RF devices make a transient at least 13 times slower.
+     - The -35 dBm IIP3 row runs at every corner in CI. The slope run and the -45 dBm run are records.
+     - Records, CPU of one run at tt, extracted: sp 2.2 s, noise 1.3 s, supply 1.4 s, power 4.1 s, tone 108 s, twotone (-35 dBm) 210 s. The whole sign-off of ``signoff/sarwi.toml`` took 4 min 56 s of wall time and 33 min 23 s of CPU on 8 cores.
+   * - D14
+     - high
+     - With the extracted core's low gate resistance, K fell to 0.70 at ff_cold and 0.91 at ss_cold near 10 GHz, where both ports are almost lossless.
+     - An 11 ohm rsil in series with the shunt capacitor CD2 of the output match.
+     - Sign-off, extracted: K at least 5.86 from 0.1 to 10 GHz at every corner, for 0.03 dB of S21.

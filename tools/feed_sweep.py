@@ -11,6 +11,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "bench")]
+
+import figures  # noqa: E402
+from twotone_post import PostError, read_wrdata  # noqa: E402
+
 CONFIG = "signoff/sarwi.toml"
 CORNERS = ("tt", "ss_hot_bcs")
 FEEDS_NH = (0.3, 0.5, 1.0, 2.0)
@@ -37,49 +42,26 @@ class SweepError(Exception):
 
 
 def read_figures(path, names):
-    if not path.is_file():
-        raise SweepError(f"{path}: missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise SweepError(f"{path}: {line.strip()!r} is not a number") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{path}: {line.strip()!r} is not finite")
-            found[match.group(1)] = value
+    try:
+        found = figures.read_figures(path)
+    except figures.FigureError as error:
+        raise SweepError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise SweepError(f"{path}: no {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 def read_impedance(path):
-    if not path.is_file():
-        raise SweepError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2 or len(lines[0].split()) != 2:
-        raise SweepError(f"{path}: no header of two vector names")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SweepError(f"{path}:{number}: garbled line {line!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise SweepError(f"{path}:{number}: garbled line {line!r}")
-        rows.append(values)
-    if len(rows) < 3:
+    try:
+        frequency, magnitude = read_wrdata(path)
+    except PostError as error:
+        raise SweepError(str(error)) from None
+    if len(frequency) < 3:
         raise SweepError(f"{path}: too few points")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if np.any(np.diff(frequency) <= 0):
         raise SweepError(f"{path}: frequency is not increasing")
-    return data[:, 0], data[:, 1]
+    return frequency, magnitude
 
 
 def crossing(frequency, magnitude, level, start, step):

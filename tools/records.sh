@@ -6,12 +6,7 @@ corners="tt ss_cold ss_hot ss_hot_bcs ff_cold"
 runs=build/signoff/sarwi.sim
 
 echo "OPERATING MARGINS, EXTRACTED NETS LESS SCHEMATIC VDSAT"
-signoff sim $config saturation --schematic --samples 0 | grep "^saturation "
-signoff sim $config operating --samples 0 | grep "^operating "
-for corner in $corners; do
-  echo "$corner: $(python3 tools/figures.py margins $runs.operating/spec/operating/$corner/run.log \
-    $runs.saturation/spec/saturation/$corner/run.log | tr '\n' ' ')"
-done
+bash tools/margins.sh $config $corners
 
 echo "SCHEMATIC (ONE NG=35 M1) AGAINST EXTRACTED (FINGER BY FINGER)"
 for form in --schematic ""; do

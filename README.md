@@ -1,44 +1,50 @@
 # sarwi
 
-sarwi is a 2.44 GHz low-noise amplifier for a low-energy 2.4 GHz ISM receiver on IHP SG13G2. It is an inductively degenerated cascode of sg13_lv_nmos devices. The input device M1 runs in moderate inversion (gm/ID about 16 V^-1 at 0.73 mA), and a MIM capacitor C_ext from gate to source sets the input Q, so the source inductor stays small at low current. The whole amplifier, bias included, draws 0.95 mW from 1.2 V.
+sarwi is a 2.44 GHz low-noise amplifier for a low-energy 2.4 GHz ISM receiver on IHP SG13G2. It is an inductively degenerated cascode of sg13_lv_nmos devices. The input device M1 runs in moderate inversion (gm/ID about 16 V^-1 at 0.70 mA), and a MIM capacitor C_ext from gate to source sets the input Q, so the source inductor stays small at low current. The whole amplifier, bias included, draws 0.98 mW from 1.2 V. It contains no logic, so there is no logic bench or digital flow.
 
 ```
-   VDD ---+-------------------+----------------+
-          |                   |                |
-  IREF ---+ A                 Mp1 -> Mp2       Ld (Q 10)
-  (20 uA) |  Mb, Mr (1:35)    |      |          |
-          |  Rchoke 20 k      Mn/Mnc  Mc, Md    D ---||--+--- RFOUT --- 50 ohm
-          |                   (copy)  stack      |   Cd1  |
-          |                           RC ------ M2       Cd2
-  RFIN -- Lg ---- G ---- M1 ------------------- X (cascode node)
-  pad           |  C_ext  |
-                +---||----S --- Ls --- VSS
+   VDD ---+--------------------+------------------+------------+
+          |                    |                  |            |
+  IREF -- A ---RSHIFT--- GB    Mp1 -> Mp2          Ld (Q 10)    bank 34 pF
+ (105 uA) | MCL clamp    |     |       |           |            (30 pF via RDAMP)
+          | MR (7 x M2)  |     Mn/Mnc  MC          D ---||---+--- RFOUT --- 50 ohm
+          | MB (5 x M1)  MS    (copy)  RSTACK      |   CD1   |
+          |              |             MT (triode) M2        RCD2
+          |              Rchoke 20 k   = VC --RC-- |         CD2
+  RFIN -- Lg ---------- G ---- M1 ---------------- X (cascode node)
+  pad               |  C_ext  |
+                    +---||----S --- Ls --- VSS
 ```
 
-The bias is a low-voltage cascode mirror: Mb and Mr are single-finger replicas of M1 and M2, so M1 carries about 35 times the reference current. A PMOS copy of the reference feeds a diode stack (Mc over the long-channel Md) that sets the cascode gate, so VDS of M1 equals VGS of Md at every corner. The start-up device Msu pulls the stack up at power-on and is off once the bias has settled.
+## Design
+
+The reference enters node A and flows through MR (seven fingers of M2's size) into MB (five fingers identical to M1's), so M1 carries seven times MB's 100 uA. MB's gate GB sits below node A by the drop of RSHIFT, which carries the 5 uA of the small diode MS. That drop of 85 to 220 mV gives MR its headroom at the fast, hot, low-supply crossing, where VGS of MB alone cannot hold two saturated devices. GB biases M1's gate through the 20 kohm rhigh choke.
+
+The cascode bias VC comes from a stack fed with 8 uA by a PMOS copy of the reference (Mn, Mnc, Mp1, Mp2). MC, a narrow M2-type diode, sits over RSTACK and MT, a wide replica of M1 in deep triode at GB. VC therefore follows VGS of M2 plus VDSAT of M1 over process and temperature, and every device keeps at least 62 mV of VDS above VDSAT at the five corners and the seven crossings on the extracted core. A PMOS clamp MCL, with its gate on VC, sinks the reference until the bias loop runs, so no order of power-up lifts node A past 1.29 V. The start-up device MSU, gated by node A, pulls the stack up at power-on and carries under 10 pA once the bias has settled.
+
+The core's 34 pF VDD bank is Ld's RF ground. Of it, 30 pF sits behind RDAMP (about 3 ohm), which damps its resonance with the supply feed. An 11 ohm rsil in series with CD2 loads both ports near 10 GHz, where the extracted core, with its low gate resistance, would otherwise leave K under 1.
 
 ## Results
 
-Schematic figures from `signoff run signoff/sarwi.toml` (all rows, four corners and 20 mismatch samples), worst over the corners unless stated. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+Figures from `signoff run signoff/sarwi.toml`, in which every row simulates the extracted core (tagged extracted) around the output match's schematic, worst over the five corners unless stated. Signoff prints these rows as "met on the schematic", because the output match, which is not drawn, enters as its schematic. The schematic column is the same bench with `--schematic`, where the core is one ng=35 M1 with the RF model's 40 ohm gate offset (records). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs), ss_hot_bcs (1.08 V, 85 C, bcs) and ff_cold (1.32 V, -40 C, bcs). Mismatch rows take 20 fixed-seed samples at tt.
 
-| Figure | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 9 dB | 12.35 dB | 11.62 dB | ss_hot |
-| NF at 2.44 GHz | at most 5.0 dB | 3.63 dB | 4.03 dB | ss_hot |
-| S11, 2.400 to 2.4835 GHz | at most -9 dB | -18.2 dB | -18.1 dB | ss_hot |
-| IIP3 (two tones, -35 dBm a tone) | at least -18 dBm | -7.2 dBm | -7.2 dBm | tt |
-| Supply tone at the load, 1 to 100 MHz | at least 30 dB below 10 mV | 41.0 dB | 40.2 dB | ss_hot |
-| Rollett K, 0.1 to 10 GHz | above 1 | 4.26 | 4.07 | ff_cold |
-| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.995 | 0.996 | ss_cold |
-| Gain of a -35 dBm tone (transient) | at least 9 dB | 12.36 dB | 11.62 dB | ss_hot |
-| Total power | at most 2.0 mW (stretch 1.0 mW) | 0.950 mW | | tt only |
-| S21 over 20 mismatch samples | at least 9 dB | | 11.68 dB | tt |
-| NF over 20 mismatch samples | at most 5.0 dB | | 3.74 dB | tt |
-| S11 over 20 mismatch samples | at most -9 dB | | -16.7 dB | tt |
-| Bias settling after power-up | at most 30 us | 13.4 us | 18.6 us | ss_cold |
-| Model against transistors, S21 | within 1 dB | not measured | | the model is not built |
+| Figure | Limit | tt, extracted | Worst, extracted | Where | tt, schematic |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 9 dB | 12.38 dB | 11.52 dB | ss_hot | 10.43 dB |
+| NF at 2.44 GHz | at most 5.0 dB (stretch 4.0 dB at tt) | 2.52 dB | 3.02 dB | ss_hot_bcs | 3.60 dB |
+| S11, 2.400 to 2.4835 GHz | at most -9 dB | -24.1 dB | -15.3 dB | ss_hot_bcs | -16.9 dB |
+| IIP3, two tones at -35 dBm a tone | at least -18 dBm | -9.15 dBm | -9.15 dBm | tt | |
+| Supply tone at the load, 1 to 100 MHz | at least 30 dB below 10 mV | 40.9 dB | 40.0 dB | ss_hot | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 6.45 | 5.86 | ff_cold | 6.35 |
+| \|Delta\|, 0.1 to 10 GHz | below 1 | 0.995 | 0.996 | ss_cold | 0.995 |
+| Gain of a -35 dBm tone (transient) | at least 9 dB | 12.39 dB | 11.53 dB | ss_hot | |
+| Total power | at most 2.0 mW (stretch 1.0 mW) | 0.983 mW | | tt only | |
+| Bias settling after power-up | at most 30 us | 12.4 us | 18.7 us | ss_cold | |
+| Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.10 V | 1.29 V | ss_cold | |
+| S21, NF and S11 over mismatch | as above | | 11.76 dB, 2.63 dB, -22.7 dB | tt | |
+| Model against transistors, S21 | within 1 dB | not measured | | | |
 
-Every figure in this table is schematic, from a run made before the core was drawn, with estimated wire loads in the core; the Verilog-A model does not exist yet. The NF stretch row (4.0 dB at tt) is met on the schematic only. Since the core has a layout, `signoff/sarwi.toml` simulates its extracted netlist in every row (see Layout). What is still open is listed in `signoff/pending`, which CI prints.
+The Verilog-A model is not built yet, so model_agreement stays open in `signoff/pending`, and the sign-off ends SIGNOFF OPEN, which is not a sign-off. Only a last line of SIGNOFF PASS is signed off. Both stretch rows are met on the extracted core. `make crossings` runs the same rows at seven crossings of process, supply, temperature and passives on the extraction, and all of them hold (least S21 11.36 dB, greatest NF 3.01 dB, greatest S11 in band -16.4 dB). The design review in `doc/design_review.rst` keeps the records behind each finding, and `doc/failures.md` the failures met on the way.
 
 ## Layout
 
@@ -46,35 +52,49 @@ The core `lna_core` is drawn in Magic by `layout/lna_core.tcl`, with its sizes a
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-M1 lies under M2 in three columns. The outer columns hold the halves of M1 and M2 (17 and 18 fingers), and the middle one holds the five fingers of Mb under the seven of Mr, each on its own active area, so no diffusion is shared with M1. Every island has a dummy at each end whose gate, source and drain are on the net of the island's end strip, since LVS drops a dummy only when all three share one net. That puts Mb's west dummy on VSS and every other dummy on a signal net. The cascode node X crosses from M1 to M2 as straight Metal1 lines. G, S and D leave on the south edge, with C_ext under M1.
-
-The bias row, the PMOS copy with the clamp Mcl in its NWell, and the rhigh resistors stand east of the RF devices, under the row of three 30 um MIM capacitors, and the bias nets run on Metal4 tracks beneath the same row. The decoupling bank fills the north of the core: CBANK and the eight copies of CDAMP in three rows of three 50 um MIMs, whose bottom plates form one VSS plate on Metal5, with the ten RDAMP resistors (one PCell stacked ten high) under CBANK. VDD reaches CBANK's top plate on a TopMetal1 stub at the west edge, where the VDD and VSS pins are.
+M1 lies under M2 in three columns. The outer columns hold the halves of M1 and M2 (17 and 18 fingers), and the middle one holds the five fingers of MB under the seven of MR, each on its own active area, so no diffusion is shared with M1. Every island has a dummy at each end whose gate, source and drain are on the net of the island's end strip, since LVS drops a dummy only when all three share one net. G, S and D leave on the south edge, with C_ext under M1. The bias devices, the PMOS copy with the clamp in its NWell and the rhigh resistors stand east of the RF devices, under three 30 um MIM capacitors. The supply bank fills the north of the core as three rows of three 50 um MIMs on one VSS plate, with RDAMP under CBANK.
 
 | Figure | Value | Run |
 |---|---|---|
-| Core size | 160.2 x 194.1 um (31095 um2) | `signoff run signoff/lna_core.toml` |
+| Core size | 160.2 x 194.1 um (31095 um2), of which about 25300 um2 is MIM | `signoff run signoff/lna_core.toml` |
 | DRC in the kit's KLayout deck | 0 errors | same |
 | LVS | matched, 25 devices and 6 ports | same |
 | Wiring capacitance, extracted | 743 fF | same |
-| S21 at 2.44 GHz, extracted, over the five corners | 11.42 dB (ss_hot) to 12.99 dB (ff_cold) | same |
-| S21 at 2.44 GHz, extracted, tt | 12.50 dB | `signoff sim signoff/sarwi.toml sp --corner tt --samples 0` |
-| S11 at 2.44 GHz, extracted, tt | -32.60 dB | same |
-| S11, worst from 2.400 to 2.4835 GHz, extracted, tt | -22.45 dB | same |
+| S21 at 2.44 GHz, extracted, over the five corners | 11.52 dB (ss_hot) to 12.60 dB (ss_cold) | same |
+| LU.b and wide-metal spaces, own script | 0 violations | `make rules` |
 
-The same tt run with `--schematic`, without the wire loads, gives 10.67 dB of S21 and -15.51 dB of S11 in band.
+The bank is three quarters of the core's area. It cannot shrink much, because a supply feed as short as 0.3 nH needs about 26 pF to keep the resonance well under the band. The three inductors, about 10 nH each and outside the core, are larger still.
+
+## Ports
+
+| Port | Direction | DC level | Notes |
+|---|---|---|---|
+| RFIN | in | V(G), 0.40 to 0.59 V, through Lg | 50 ohm source through an external 100 pF blocking capacitor |
+| RFOUT | out | none (CD1) | 50 ohm load |
+| VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
+| VSS | ground | 0 V | also the substrate |
+| IREF | in | node A, 0.50 to 0.77 V over the corners and crossings | 105 uA sourced from VDD, with no trim; other currents were not characterised |
+
+The supply and the reference may come up in any order. The start-up bench runs the supply before the reference, the reference 20 us before the supply, both ramping together over 100 us, and a supply dip to 0.9 V and back. In every case the bias settles within 19 us of the last ramp, and node A stays at or under 1.29 V, below the 1.65 V gate rating of the thin oxide (SG13G2 Process Specification, Section 2.1).
 
 ## Set-up and use
 
 On a fresh machine, from the project root:
 
 ```
-bash tools/setup.sh && make typical   # main job: builds the netlists and prints every bench at tt
-bash tools/setup.sh && make test      # tests: pytest, then signoff run on each configuration
+bash tools/setup.sh && make typical   # main job: builds the netlists and the layout, prints every bench at tt
+bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make rules` measures two of the kit's layout rules again on the drawn core in `build/layout/lna_core.gds`: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS. `make test` runs it through the planted fault of `signoff/lna_core.toml`, which needs it to pass on the core as drawn and to fail on LU.b with the patch applied.
+`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`. It took about 5 minutes of wall time and 33 minutes of CPU on 8 cores.
 
-`make records` reruns what the design review cites (operating points, noise budget, fallback and tolerance runs). `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed's inductance at 0.3, 0.5, 1 and 2 nH, and measures the resonance of the feed with the core's supply bank (frequency, peak impedance and Q) for each. `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
+`make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
+
+Records outside CI:
+- `make records` reruns what the design review cites: operating margins at the five corners, the schematic against the extraction, 100 mismatch samples, the noise budget, the benches with the operating-point search disabled, the two-tone slope and -45 dBm runs, and the CPU time of each bench. It takes about 40 minutes.
+- `make crossings` runs the rows and the operating margins at seven crossings on the extraction (`records/crossings.toml`).
+- `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH.
+- `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
 
 ## Tools
 
@@ -87,19 +107,9 @@ bash tools/setup.sh && make test      # tests: pytest, then signoff run on each 
 | KLayout (Python module, `PYTHON_EXE`) | adds the rhigh layers to the GDS, draws its picture and runs the own layout rule script; signoff runs the kit's DRC decks in it |
 | Netgen | LVS, run by signoff |
 | IHP SG13G2 PDK under `PDK_ROOT` | models and xschem symbols |
-| Python 3 with numpy, scipy, pytest | sizing, bench post-processing, tests (installed by `tools/setup.sh`) |
+| Python 3 with numpy, scipy, pytest, matplotlib | sizing, bench post-processing, records, tests (installed by `tools/setup.sh` into a virtual environment under `build/`) |
 
 `signoff run` ends with SIGNOFF OPEN while `signoff/pending` holds rows, which is not a sign-off.
-
-## Ports
-
-| Port | Direction | DC level | Notes |
-|---|---|---|---|
-| RFIN | in | gate bias, through Lg | 50 ohm source through an external 100 pF blocking capacitor |
-| RFOUT | out | none (Cd1) | 50 ohm load |
-| VDD | supply | 1.08 to 1.32 V | |
-| VSS | ground | 0 V | also the substrate |
-| IREF | in | VGS of Mb, about 0.5 V | 20 uA sourced from VDD, no trim |
 
 ## Files
 
@@ -108,8 +118,10 @@ bash tools/setup.sh && make test      # tests: pytest, then signoff run on each 
 | `xschem/` | leaf cells `lna_core` and `output_match` |
 | `spice/` | top level `lna`, the Q = 10 inductor model and the RF pad |
 | `bench/` | ngspice testbenches and their post-processing |
-| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`) and the first-cut sizing |
-| `tools/` | set-up, record runs and the layout rule script `layout_rules.py` |
-| `signoff/` | configuration, locked limits and the pending list |
 | `layout/` | the core's Magic script and drawing procedures, the GDS step for rhigh and the picture script |
+| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`) and the first-cut sizing |
+| `tools/` | set-up, records, the margins tool and the layout rule script |
+| `records/` | the crossings configuration, run outside CI |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | pytest tests, their own cases and the planted faults |
 | `doc/` | design review table, design failure notes and the core's layout picture |
