@@ -137,3 +137,8 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - With the extracted core's low gate resistance, K fell to 0.70 at ff_cold and 0.91 at ss_cold near 10 GHz, where both ports are almost lossless.
      - An 11 ohm rsil in series with the shunt capacitor CD2 of the output match.
      - Sign-off, extracted: K at least 5.86 from 0.1 to 10 GHz at every corner, for 0.03 dB of S21.
+
+Crossings
+---------
+
+``make crossings`` runs the rows of the sign-off on the extracted core at seven crossings that the specification's ranges allow: ff at 85 C and 1.08 V with typical, wcs and bcs passives, ss at -40 C and 1.08 V with bcs, ff at -40 C and 1.32 V with wcs, and tt at -40 C and at 85 C. Every row held, so no case was added as a row. The worst figures were S21 11.36 dB (ff, 85 C, 1.08 V, wcs), NF 3.01 dB (the same with bcs), S11 in band -16.4 dB (ff, -40 C, wcs), supply rejection 40.0 dB, K 5.56, Delta 0.9963, start-up settling 17.9 us and node A's peak 1.24 V (ss, -40 C, bcs). The operating margins there are in D3.

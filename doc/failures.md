@@ -70,3 +70,6 @@ Listing output_match in the analog configuration with `layout = ""` made signoff
 
 ## Magic exited 0 after a Tcl error
 A Tcl error in the layout script left no GDS while Magic still exited 0. The make rule now removes the old GDS first, looks for an error in Magic's log and checks that a new file exists.
+
+## K under 1 near 10 GHz on the extracted core
+The first sign-off runs on the extracted core gave K of 0.70 at ff_cold and 0.91 at ss_cold, least at 9 to 10 GHz, where S11 was -0.22 dB and S22 -0.03 dB. Both ports were almost lossless there, so the small S12 S21 product was enough. The schematic had hidden this, since the 40 ohm gate offset of one ng=35 M1 loaded the input. A stopper resistor on M2's gate did not help (K 0.62 to 0.75 with 10 to 60 ohm). An 11 ohm rsil in series with the shunt capacitor CD2 of the output match loads the output at 10 GHz and costs 0.03 dB of S21 in band. K is now at least 5.86 at every corner.
