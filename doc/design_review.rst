@@ -111,7 +111,7 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - high
      - The feed's inductance and an on-chip bank form a parallel resonance that can sit in the band.
      - 34 pF of MIM, of which 30 pF sits behind RDAMP (about 3 ohm), which keeps the resonance at or under 1.82 GHz for feeds from 0.3 nH up.
-     - Feed sweep, schematic, feed 0.3 / 0.5 / 1 / 2 nH: S21 at tt 11.77 / 11.76 / 11.85 / 11.91 dB, at ss_hot_bcs 10.99 / 11.06 / 11.17 / 11.22 dB; NF spread 0.004 dB at tt and 0.009 dB at ss_hot_bcs; resonance 1.82 / 1.31 / 0.88 / 0.62 GHz at tt with a peak impedance of 4.4 to 21.7 ohm.
+     - Feed sweep, extracted, feed 0.3 / 0.5 / 1 / 2 nH: S21 at tt 12.28 / 12.27 / 12.38 / 12.45 dB, at ss_hot_bcs 11.62 / 11.70 / 11.82 / 11.88 dB; NF spread 0.006 dB at tt and 0.012 dB at ss_hot_bcs; K at least 5.92; resonance 1.82 / 1.31 / 0.88 / 0.61 GHz at tt with a peak impedance of 4.4 to 21.6 ohm (Q 0.46 to 2.62), and 1.71 to 0.64 GHz at ss_hot_bcs with Q up to 3.8.
    * - D10
      - high
      - VSD of Mp2 and VDS of MB share VDD - VGS of MR, and a fixed diode stack moves VDS of MB by 125 mV over the corners. The review also missed that MR's own margin binds: at ff, 85 C, 1.08 V, VGS of MB (414 mV) cannot hold both VDSATs and their margins.
@@ -131,7 +131,7 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - medium
      - Extracted RF devices make a transient at least 13 times slower.
      - The -35 dBm IIP3 row runs at every corner in CI. The slope run and the -45 dBm run are records.
-     - Records, CPU of one run at tt, extracted: sp 2.2 s, noise 1.3 s, supply 1.4 s, power 4.1 s, tone 108 s, twotone (-35 dBm) 210 s. The whole sign-off of ``signoff/sarwi.toml`` took 4 min 56 s of wall time and 33 min 23 s of CPU on 8 cores.
+     - Records, CPU of one run at tt, extracted: sp 2.2 s, noise 1.3 s, supply 1.4 s, power 4.1 s, tone 108 s, twotone (-35 dBm alone) 234 s, startup (four orders) 32 s, operating 0.5 s. The slope run at -41 dBm took 237 s more. The whole sign-off of ``signoff/sarwi.toml`` took 4 min 56 s of wall time and 33 min 23 s of CPU on 8 cores.
    * - D14
      - high
      - With the extracted core's low gate resistance, K fell to 0.70 at ff_cold and 0.91 at ss_cold near 10 GHz, where both ports are almost lossless.
