@@ -86,7 +86,7 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and the la
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`. It took about 5 minutes of wall time and 33 minutes of CPU on 8 cores.
+`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`. The whole of `.ci/run` on a fresh clone took 6 min 2 s of wall time and 37 min 30 s of CPU on 8 cores, and `make typical` 7 min 9 s, since it runs each bench at tt one after another.
 
 `make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
