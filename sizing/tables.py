@@ -11,9 +11,8 @@ import numpy as np
 # CONDITIONS
 DEVICE = "sg13_lv_nmos"
 CHANNEL_LENGTH = 0.13e-6
-FINGER_WIDTH = 2e-6
+FINGER_WIDTHS = (2e-6, 4e-6)  # M2 and M1 of the core
 FINGERS = 10
-WIDTH = FINGERS * FINGER_WIDTH
 DRAIN_VOLTAGE = 0.3
 SWEEP_START = 0.1
 SWEEP_STOP = 1.1
@@ -42,6 +41,8 @@ COLUMNS = (
     "alpha",
     "rg_fixed_ohm",
     "rg_finger_ohm",
+    "delta",
+    "correlation",
 )
 
 # device op-point vectors written by the dc sweep, in this order
@@ -51,10 +52,13 @@ OPERATING_POINT = (
     ("xmain", "gds"),
     ("xmain", "gmb"),
     ("xmain", "sid"),
+    ("xmain", "sig"),
+    ("xmain", "cigid"),
     ("xzero", "gds"),
     ("xmain", "rg"),
-    ("xfinger", "rg"),
+    ("xfingers", "rg"),
 )
+GATE_NOISE_FREQUENCY = 1e3  # PSP's sig is given at 1 kHz and grows as f^2
 
 
 def sweep_voltages():
@@ -87,23 +91,29 @@ def vector(instance, name):
     return f"@n.{instance}.n{DEVICE}[{name}]"
 
 
-def deck(corner, kit):
+def table_name(corner, finger_width):
+    return f"{DEVICE}_w{finger_width * 1e6:g}u_{corner}"
+
+
+def deck(corner, kit, finger_width):
     library, temperature = CORNERS[corner]
-    size = f"w={WIDTH * 1e6:g}u l={CHANNEL_LENGTH * 1e6:g}u ng={FINGERS} rfmode=1"
-    finger = f"w={FINGER_WIDTH * 1e6:g}u l={CHANNEL_LENGTH * 1e6:g}u ng=1 rfmode=1"
+    # Every device is one finger, as the extraction simulates M1 and M2. The ten-finger copy
+    # only splits the gate resistance into the part per instance and the part per finger.
+    finger = f"w={finger_width * 1e6:g}u l={CHANNEL_LENGTH * 1e6:g}u ng=1 rfmode=1"
+    fingers = f"w={FINGERS * finger_width * 1e6:g}u l={CHANNEL_LENGTH * 1e6:g}u ng={FINGERS} rfmode=1"
     vectors = " ".join(vector(instance, name) for instance, name in OPERATING_POINT)
     omega = 2 * np.pi * PROBE_FREQUENCY
     lines = [
-        f"{DEVICE} gm/ID table, corner {corner}",
+        f"{DEVICE} gm/ID table, corner {corner}, fingers of {finger_width * 1e6:g} um",
         f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {library}",
         f".temp {temperature:g}",
         "",
         "* DC DEVICES",
         f"vgate gate 0 {SWEEP_START:g}",
         f"vdrain drain 0 {DRAIN_VOLTAGE:g}",
-        f"xmain drain gate 0 0 {DEVICE} {size}",
-        f"xzero 0 gate 0 0 {DEVICE} {size}",
-        f"xfinger drain gate 0 0 {DEVICE} {finger}",
+        f"xmain drain gate 0 0 {DEVICE} {finger}",
+        f"xzero 0 gate 0 0 {DEVICE} {finger}",
+        f"xfingers drain gate 0 0 {DEVICE} {fingers}",
         "",
         "* AC DEVICES",
         "* each is driven on one terminal, and the gate current (or the drain and",
@@ -113,15 +123,15 @@ def deck(corner, kit):
         "vsense_source gate gate_source 0",
         f"vdrain_source drain_source 0 {DRAIN_VOLTAGE:g}",
         "vdrive_source source_source 0 0 ac 1",
-        f"xsource drain_source gate_source source_source 0 {DEVICE} {size}",
+        f"xsource drain_source gate_source source_source 0 {DEVICE} {finger}",
         "vsense_drain gate gate_drain 0",
         f"vdrive_drain drain_drain 0 {DRAIN_VOLTAGE:g} ac 1",
-        f"xdrain drain_drain gate_drain 0 0 {DEVICE} {size}",
+        f"xdrain drain_drain gate_drain 0 0 {DEVICE} {finger}",
         "vsense_bulk gate gate_bulk 0",
         f"vdrain_bulk drain_bulk 0 {DRAIN_VOLTAGE:g}",
         "vsource_bulk source_bulk 0 0",
         "vdrive_bulk bulk_bulk 0 0 ac 1",
-        f"xbulk drain_bulk gate_bulk source_bulk bulk_bulk {DEVICE} {size}",
+        f"xbulk drain_bulk gate_bulk source_bulk bulk_bulk {DEVICE} {finger}",
         "",
         ".control",
         "set wr_singlescale",
@@ -149,13 +159,13 @@ def deck(corner, kit):
     return "\n".join(lines)
 
 
-def run(corner, kit, work):
-    folder = work / corner
+def run(corner, kit, work, finger_width):
+    folder = work / table_name(corner, finger_width)
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("dc.txt", "ac.txt"):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spice_init(kit))
-    (folder / "table.cir").write_text(deck(corner, kit))
+    (folder / "table.cir").write_text(deck(corner, kit, finger_width))
 
     result = subprocess.run(
         ["ngspice", "-b", "table.cir"],
@@ -170,7 +180,7 @@ def run(corner, kit, work):
     return folder
 
 
-def load(folder, corner):
+def load(folder, corner, finger_width):
     voltages = sweep_voltages()
     direct = np.atleast_2d(np.loadtxt(folder / "dc.txt"))
     small = np.atleast_2d(np.loadtxt(folder / "ac.txt"))
@@ -181,27 +191,34 @@ def load(folder, corner):
     if not np.allclose(direct[:, 0], voltages, atol=1e-6):
         raise SystemExit(f"{folder / 'dc.txt'}: gate voltages differ from the sweep")
 
-    current, gm, gds, gmb, noise, gds_zero, rg_main, rg_finger = direct[:, 1:].T
-    cgs, cgd, cgb, cdb, csb = small[:, 1:].T / WIDTH
+    current, gm, gds, gmb, drain_noise, gate_noise, correlation, gds_zero, rg_finger, rg_fingers = direct[:, 1:].T
+    cgs, cgd, cgb, cdb, csb = small[:, 1:].T / finger_width
     temperature = CORNERS[corner][1] + ZERO_CELSIUS
+    thermal = 4 * BOLTZMANN * temperature
 
-    # gate resistance of the rf model is a fixed part plus a part shared by the fingers
-    fixed = (FINGERS * rg_main - rg_finger) / (FINGERS - 1)
+    # gate resistance of the rf model is a fixed part per instance plus a part shared by its fingers
+    fixed = (FINGERS * rg_fingers - rg_finger) / (FINGERS - 1)
     per_finger = rg_finger - fixed
 
-    gamma_over_alpha = noise / (4 * BOLTZMANN * temperature * gm)
+    # channel noise as S_id = 4kT gamma gd0 and induced gate noise as
+    # S_ig = 4kT delta (w Cgs)^2 / (5 gd0), both from the model's own noise
     alpha = gm / gds_zero
+    gamma = drain_noise / (thermal * gds_zero)
+    omega_squared_cgs = (2 * np.pi * GATE_NOISE_FREQUENCY * cgs * finger_width) ** 2
+    delta = 5 * gds_zero * gate_noise / (thermal * omega_squared_cgs)
     table = np.column_stack([
         voltages,
         gm / current,
-        current / (WIDTH / CHANNEL_LENGTH),
+        current / (finger_width / CHANNEL_LENGTH),
         gds / current,
         cgs, cgd, cdb,
         gmb / current,
         cgb, csb,
-        gamma_over_alpha * alpha,
+        gamma,
         alpha,
         fixed, per_finger,
+        delta,
+        correlation,
     ])
 
     # keep the branch above the gm/ID peak, where gm/ID falls with VGS
@@ -211,14 +228,17 @@ def load(folder, corner):
     gate_capacitance = table[:, 4] + table[:, 5] + table[:, 8]
     if np.any(gate_capacitance < 0.3e-9) or np.any(gate_capacitance > 3e-9):
         raise SystemExit(f"{corner}: Cgg outside 0.3 to 3 fF/um, the capacitance probe is wrong")
+    noise = table[:, [10, 14]]
+    if np.any(noise <= 0) or np.any(noise > 10) or np.any(table[:, 15] < 0) or np.any(table[:, 15] > 1):
+        raise SystemExit(f"{corner}: gamma, delta or the correlation out of range, the noise vectors are wrong")
     return table
 
 
-def write(table, path, corner):
+def write(table, path, corner, finger_width):
     library, temperature = CORNERS[corner]
     header = [
         f"# generated by python3 -m sizing.tables ({DEVICE} rfmode=1, {library}, {temperature:g} C,"
-        f" L {CHANNEL_LENGTH * 1e6:g} um, {FINGERS} fingers of {FINGER_WIDTH * 1e6:g} um, VDS {DRAIN_VOLTAGE:g} V)",
+        f" L {CHANNEL_LENGTH * 1e6:g} um, one finger of {finger_width * 1e6:g} um, VDS {DRAIN_VOLTAGE:g} V)",
         ",".join(COLUMNS),
     ]
     rows = [",".join(f"{value:.6e}" for value in row) for row in table]
@@ -238,13 +258,14 @@ def main(argv=None):
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     for corner in arguments.corner or list(CORNERS):
-        start = time.monotonic()
-        folder = run(corner, kit, arguments.work.resolve())
-        table = load(folder, corner)
-        path = arguments.out / f"{DEVICE}_{corner}.csv"
-        write(table, path, corner)
-        print(f"{path}: {len(table)} rows, gm/ID {table[-1, 1]:.2f} to {table[0, 1]:.2f} V^-1, "
-              f"{time.monotonic() - start:.1f} s", file=sys.stderr)
+        for finger_width in FINGER_WIDTHS:
+            start = time.monotonic()
+            folder = run(corner, kit, arguments.work.resolve(), finger_width)
+            table = load(folder, corner, finger_width)
+            path = arguments.out / f"{table_name(corner, finger_width)}.csv"
+            write(table, path, corner, finger_width)
+            print(f"{path}: {len(table)} rows, gm/ID {table[-1, 1]:.2f} to {table[0, 1]:.2f} V^-1, "
+                  f"{time.monotonic() - start:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
