@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout plot tables typical test pytest signoff rules records crossings feed_sweep clean
+.PHONY: all netlists layout plot tables typical test pytest signoff rules records crossings feed_sweep search pareto compare clean
 
 all: netlists layout
 
@@ -49,6 +49,7 @@ plot: build/layout/lna_core.gds
 # The build makes its own copy, which sign-off compares with the committed tables;
 # 'make tables' renews the committed ones.
 build/sizing/tables/done: sizing/tables.py
+	rm -f build/sizing/tables/*.csv
 	python3 -m sizing.tables --out build/sizing/tables --work build/sizing
 	touch $@
 
@@ -90,3 +91,18 @@ feed_sweep: netlists
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
+
+# SIZING
+# The search writes build/sizing/search.txt and the CSVs of every design and of the frontier.
+search:
+	python3 -m sizing.search --out build/sizing
+
+# The PNG is committed, so it is remade only on request.
+pareto:
+	python3 -m sizing.pareto --out doc/pareto.png
+
+# Table I's twelve points and the shipped design, sized and then simulated at tt, two runs at a time.
+# The committed copy is records/compare.md; misses go to signoff/pending by hand.
+compare:
+	python3 -m sizing.compare --out build/compare
+	cp build/compare/table.md records/compare.md
