@@ -8,15 +8,15 @@ CELLS := lna_core output_match
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp noise tone twotone supply power startup
+BENCHES := sp noise tone twotone supply power startup model
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout plot tables typical test pytest signoff rules records crossings feed_sweep clean
+.PHONY: all netlists layout model plot tables typical test pytest signoff rules records crossings feed_sweep linearity clean
 
-all: netlists layout
+all: netlists layout model
 
 # LEAF CELLS
 # xschem comments out the top cell's .subckt lines, so they are restored for plain ngspice.
@@ -27,6 +27,14 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 netlists: $(NETLISTS)
+
+# VERILOG-A MODEL
+# signoff loads the compiled model in every deck and builds nothing, so each target that runs it depends on it.
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/lna.osdi
 
 # LAYOUT
 # Magic draws the core and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
@@ -56,7 +64,7 @@ tables: build/sizing/tables/done
 	cp build/sizing/tables/*.csv sizing/tables/
 
 # MAIN JOB: TYPICAL BENCHES
-typical: netlists layout
+typical: netlists layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
@@ -64,10 +72,10 @@ typical: netlists layout
 # TESTS AND SIGN-OFF
 test: pytest rules signoff
 
-pytest: netlists
+pytest: netlists model
 	python3 -m pytest -q tests
 
-signoff: netlists layout build/sizing/tables/done
+signoff: netlists layout model build/sizing/tables/done
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -87,6 +95,10 @@ crossings: netlists layout
 # sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
 feed_sweep: netlists
 	python3 tools/feed_sweep.py
+
+# Gain and IM3 of the model against input power, fitted at tt on the extracted core
+linearity: netlists layout model
+	python3 -m model.linearity
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

@@ -13,7 +13,7 @@ build/venv/bin/python -m pip install --quiet --disable-pip-version-check numpy s
 
 # TOOLS AND KIT
 missing=""
-for tool in ngspice xschem magic klayout netgen signoff; do
+for tool in ngspice openvaf xschem magic klayout netgen signoff; do
   command -v "$tool" > /dev/null || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then

@@ -1,0 +1,519 @@
+import cmath
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+FREQUENCY = 2.44e9
+OMEGA = 2 * math.pi * FREQUENCY
+BOLTZMANN = 1.380649e-23
+GUARD_V = 1e-4          # gate against GB, as in the benches
+SWEEP_V = 0.04          # half span of the gate sweep for the cubic term
+SWEEP_STEP_V = 0.002
+SENSE_OHM = 1.0         # drain current sense in the noise run
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FitError(Exception):
+    pass
+
+
+# NGSPICE RUNS AND LOGS
+
+def read_log(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.lower().startswith("error") or "simulation(s) aborted" in stripped:
+            raise FitError(f"{path}:{number}: {stripped}")
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise FitError(f"{path}:{number}: garbled value {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise FitError(f"{path}:{number}: {match.group(1)} is {match.group(2)}")
+            figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError(f"{path}: no value printed for {', '.join(missing)}")
+    return figures
+
+
+def run_deck(folder, name, deck, names):
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FitError(f"{log_path}: ngspice exited with {result.returncode}")
+    return read_log(log_path, names)
+
+
+def complex_prints(prefix, probes):
+    """let and print lines for the real and imaginary parts of each probe, and their names"""
+    lines, names = [], []
+    for key, expression in probes.items():
+        for part in ("real", "imag"):
+            name = f"{prefix}_{key}_{part[:2]}"
+            lines.append(f"let {name} = {part}({expression})")
+            names.append(name)
+    lines.append("print " + " ".join(names))
+    return lines, names
+
+
+def complex_of(figures, prefix, key):
+    return complex(figures[f"{prefix}_{key}_re"], figures[f"{prefix}_{key}_im"])
+
+
+# TOP LEVEL
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    parameters: list
+
+    def line(self, nets, name=None):
+        renamed = [nets.get(node, node) for node in self.nodes]
+        return " ".join([name or self.name, *renamed, self.cell, *self.parameters])
+
+
+def spice_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+class TopLevel:
+    CELLS = ("lna_core", "output_match")
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise FitError(f"{path}: missing")
+        self.path = path
+        self.includes = []
+        self.instances = []
+        self.ports = None
+        inside = False
+        for line in spice_lines(path.read_text()):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include" and not inside:
+                self.includes.append(words[1].strip("\"'"))
+            elif keyword == ".subckt" and words[1] == "lna":
+                inside = True
+                self.ports = words[2:]
+            elif keyword == ".ends" and inside:
+                inside = False
+            elif inside and keyword.startswith("x"):
+                position = next((index for index, word in enumerate(words) if "=" in word), len(words))
+                self.instances.append(Instance(words[0], words[1:position - 1], words[position - 1],
+                                               words[position:]))
+            elif inside:
+                raise FitError(f"{path}: line not understood by the model: {line}")
+        if self.ports is None or len(self.ports) < 4:
+            raise FitError(f"{path}: no .subckt lna with ports RFIN RFOUT VDD VSS")
+        self.rfin, self.rfout, self.vdd, self.vss = self.ports[:4]
+
+        # roles
+        self.core = self.only("lna_core")
+        self.match = self.only("output_match")
+        self.gate, self.source, self.drain = self.core.nodes[:3]
+        if self.core.nodes[3:5] != [self.vdd, self.vss]:
+            raise FitError(f"{path}: {self.core.name} is not on the supply ports")
+        if self.match.nodes != [self.drain, self.rfout, self.vss]:
+            raise FitError(f"{path}: {self.match.name} does not sit between the drain and {self.rfout}")
+        self.lg = self.inductor(self.rfin, self.gate)
+        self.ls = self.inductor(self.source, self.vss)
+        self.ld = self.inductor(self.vdd, self.drain)
+        placed = {id(instance) for instance in (self.core, self.match, self.lg, self.ls, self.ld)}
+        for instance in self.instances:
+            if id(instance) in placed:
+                continue
+            if len(instance.nodes) != 2 or self.vss not in instance.nodes:
+                raise FitError(f"{path}: {instance.name} is not a shunt to {self.vss}, "
+                               "and the model has no place for it")
+            if self.net_of(instance) not in (self.rfin, self.rfout, self.gate, self.source, self.drain):
+                raise FitError(f"{path}: {instance.name} loads a net that the model does not have")
+
+    def only(self, cell):
+        found = [instance for instance in self.instances if instance.cell == cell]
+        if len(found) != 1:
+            raise FitError(f"{self.path}: {len(found)} instances of {cell}, expected one")
+        return found[0]
+
+    def inductor(self, one, other):
+        found = [instance for instance in self.instances
+                 if any(word.lower().startswith("l=") for word in instance.parameters)
+                 and sorted(instance.nodes) == sorted([one, other])]
+        if len(found) != 1:
+            raise FitError(f"{self.path}: {len(found)} inductors between {one} and {other}, expected one")
+        return found[0]
+
+    def net_of(self, shunt):
+        return shunt.nodes[0] if shunt.nodes[1] == self.vss else shunt.nodes[1]
+
+    def shunts(self, net):
+        return [instance for instance in self.instances
+                if len(instance.nodes) == 2 and instance not in (self.lg, self.ls, self.ld)
+                and instance.cell not in self.CELLS and self.net_of(instance) == net]
+
+    def own_includes(self):
+        """the top level's own includes, made absolute; the leaf cells come from the sign-off netlist"""
+        targets = [(self.path.parent / include).resolve() for include in self.includes]
+        return [target for target in targets if target.stem not in self.CELLS]
+
+    def include_lines(self):
+        return [f".include {target}" for target in self.own_includes()]
+
+    def without_cells(self):
+        """the top level as a deck fragment, with its own includes only"""
+        text = self.include_lines()
+        for raw in self.path.read_text().splitlines():
+            words = raw.split()
+            if not words or words[0].lower() != ".include":
+                text.append(raw)
+        return "\n".join(text) + "\n"
+
+
+def fixture_lines(path):
+    """the supply feed and reference of the bench fixture, without its LNA"""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = [line for line in spice_lines(path.read_text())
+             if not line.lower().startswith(".include") and not line.upper().startswith("XDUT")]
+    names = {line.split()[0].upper() for line in lines}
+    for needed in ("RSUPPLY", "LSUPPLY", "IREF", "RIREF"):
+        if needed not in names:
+            raise FitError(f"{path}: no {needed}")
+    return lines
+
+
+def renamed_element(line, nets, suffix):
+    words = line.split()
+    return " ".join([words[0] + suffix] + [nets.get(word, word) for word in words[1:3]] + words[3:])
+
+
+# BLOCK DECKS
+
+def deck_head(title, header, netlist, top):
+    return [f"* {title}", f".include {header}", f".include {netlist}", *top.include_lines()]
+
+
+def core_fixture(top, fixture, gate_drive):
+    """the core biased as in the LNA: supply feed, reference, Ls, Ld's DC drop and the wire loads"""
+    nets = {top.gate: "G", top.source: "S", top.drain: "D", top.vdd: "VDD", top.vss: "0"}
+    lines = list(fixture)
+    lines.append("VSUPPLY VSUPPLY 0 dc {vdd} ac 0")
+    lines.append("XCORE G S D VDD 0 IREF lna_core")
+    lines.append(top.ls.line(nets))
+    for net in (top.gate, top.source, top.drain):
+        lines += [shunt.line(nets) for shunt in top.shunts(net)]
+
+    # Ld carries the drain current through its loss, and 1 mH keeps its reactance and noise out.
+    lines.append(top.ld.line({top.vdd: "VDD", top.drain: "DFEED"}))
+    lines.append("LFEED DFEED DFEED2 1m")
+    lines.append("VIDRAIN DFEED2 D dc 0")
+    lines += gate_drive
+    return lines
+
+
+def core_deck(header, netlist, top, fixture):
+    lines = deck_head("lna_core at its bias in the LNA, admittances at 2.44 GHz", header, netlist, top)
+    lines += core_fixture(top, fixture, ["VG GDRIVE 0 dc 0 ac 0", "CG GDRIVE G 1"])
+    lines += [
+        "VD DSENSE 0 dc 0 ac 0",
+        f"RSENSE DBLOCK DSENSE {SENSE_OHM} noisy=0",
+        "CD DBLOCK D 1",
+        ".control",
+        "op",
+        "let choke = abs(v(xcore.gb) - v(g))",
+        "let gate_v = v(g)",
+        "let vgs_v = v(g) - v(s)",
+        "let drain_a = i(vidrain)",
+        "print choke gate_v vgs_v drain_a",
+    ]
+    names = ["choke", "gate_v", "vgs_v", "drain_a"]
+
+    # gate, drain and supply drives, one at a time
+    runs = [("g", "alter vg acmag=1"), ("d", "alter vg acmag=0\nalter vd acmag=1"),
+            ("s", "alter vd acmag=0\nalter vsupply acmag=1")]
+    for prefix, alter in runs:
+        lines += alter.split("\n")
+        lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        probes = {"vg": "v(g)", "vd": "v(d)", "ig": "-i(vg)", "id": "-i(vd)"}
+        if prefix == "s":
+            probes = {"vdd": "v(vdd)", "isupply": "-i(vsupply)"}
+        more, more_names = complex_prints(prefix, probes)
+        lines += more
+        names += more_names
+
+    # drain noise into the short, gate shorted
+    lines += [
+        f"noise v(dblock) vg lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+        f"let drain_noise = (onoise_spectrum / {SENSE_OHM})^2",
+        "print drain_noise",
+        ".endc",
+        ".end",
+    ]
+    names.append("drain_noise")
+    return "\n".join(lines) + "\n", names
+
+
+def sweep_deck(header, netlist, top, fixture, gate_v):
+    lines = deck_head("lna_core drain current against its gate voltage at the LNA's bias",
+                      header, netlist, top)
+    lines += core_fixture(top, fixture, [f"VGF G 0 dc {gate_v:.9g}"])
+    points = int(round(2 * SWEEP_V / SWEEP_STEP_V))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vgf {gate_v - SWEEP_V:.9g} {gate_v + SWEEP_V + SWEEP_STEP_V / 2:.9g} {SWEEP_STEP_V:g}",
+        "let vgs = v(g) - v(s)",
+        "let drain = i(vidrain)",
+        "wrdata sweep.txt vgs drain",
+        f"let sweep_points = length(vgs)",
+        "print sweep_points",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["sweep_points"], points + 1
+
+
+def passive_deck(header, netlist, top):
+    """each part of the top level around the core, and the output match as a two-port"""
+    lines = deck_head("Top-level passives and output_match at 2.44 GHz", header, netlist, top)
+    ports = {"lg": top.lg, "ls": top.ls, "ld": top.ld}
+    for key, inductor in ports.items():
+        lines.append(f"V{key.upper()} N{key.upper()} 0 dc 0 ac 1")
+        lines.append(inductor.line({inductor.nodes[0]: f"N{key.upper()}", inductor.nodes[1]: "0"},
+                                   name=f"X{key.upper()}T"))
+    for key, net in (("in", top.rfin), ("out", top.rfout)):
+        lines.append(f"VPAD{key.upper()} NPAD{key.upper()} 0 dc 0 ac 1")
+        for shunt in top.shunts(net):
+            lines.append(shunt.line({net: f"NPAD{key.upper()}", top.vss: "0"}, name=f"{shunt.name}T"))
+    lines += [
+        "VA MA 0 dc 0 ac 1",
+        "VB MB 0 dc 0 ac 0",
+        "XMATCH MA MB 0 output_match",
+        ".control",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+    ]
+    probes = {key: f"-i(v{key})" for key in ports}
+    probes.update({"padin": "-i(vpadin)", "padout": "-i(vpadout)", "ia": "-i(va)", "ib": "-i(vb)"})
+    more, names = complex_prints("p", probes)
+    lines += more
+    lines += ["alter va acmag=0", "alter vb acmag=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    more, more_names = complex_prints("q", {"ia": "-i(va)", "ib": "-i(vb)"})
+    lines += more + [".endc", ".end"]
+    return "\n".join(lines) + "\n", names + more_names
+
+
+# FITS
+
+def series_rc(impedance, what):
+    resistance, reactance = impedance.real, impedance.imag
+    if resistance <= 0 or reactance >= 0:
+        raise FitError(f"{what}: {impedance:.4g} ohm is not a resistor in series with a capacitor")
+    return resistance, -1 / (OMEGA * reactance)
+
+
+def series_rl(impedance, what):
+    if impedance.real <= 0 or impedance.imag <= 0:
+        raise FitError(f"{what}: {impedance:.4g} ohm is not a lossy inductor")
+    return impedance.real, impedance.imag / OMEGA
+
+
+def shunt_c(admittance, what):
+    if admittance.imag <= 0 or abs(admittance.real) > 0.1 * admittance.imag:
+        raise FitError(f"{what}: {admittance:.4g} S is not a capacitor")
+    return admittance.imag / OMEGA
+
+
+def two_port(v_first, i_first, v_second, i_second):
+    """Y from two drives: columns of node voltages and currents into the nodes"""
+    voltages = np.array([v_first, v_second]).T
+    currents = np.array([i_first, i_second]).T
+    if abs(np.linalg.det(voltages)) < 1e-30:
+        raise FitError("two-port drives are not independent")
+    return currents @ np.linalg.inv(voltages)
+
+
+def fit_input(y11, y21, z_ls):
+    """series gate loss and controlling capacitance, and the complex transconductance
+
+    The drain current returns through Ls as in the LNA, so the source carries the gate and drain
+    currents: 1/Y11 = rg + 1/(jw cgs) + Zls (1 + beta), with beta = Y21/Y11 = gm/(jw cgs).
+    """
+    beta = y21 / y11
+    remainder = 1 / y11 - z_ls * (1 + beta)
+    rg, cgs = series_rc(remainder, "lna_core gate")
+    gm = beta * 1j * OMEGA * cgs
+    return rg, cgs, gm
+
+
+def fit_pole(gm):
+    """g1 and the pole frequency of g1/(1 + jf/fp) with the phase of gm at 2.44 GHz"""
+    phase = cmath.phase(gm)
+    if not -math.pi / 2 < phase < 0:
+        raise FitError(f"lna_core transconductance {gm:.4g} S: phase {math.degrees(phase):.1f} deg "
+                       "is not that of a single pole")
+    pole = FREQUENCY / math.tan(-phase)
+    return abs(gm) * math.hypot(1, FREQUENCY / pole), pole
+
+
+def fit_cubic(vgs, drain, vgs_bias):
+    """g1 and g3/g1 of the drain current about the bias, from a polynomial over the sweep"""
+    vgs = np.asarray(vgs, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    if len(vgs) < 12 or len(vgs) != len(drain):
+        raise FitError(f"gate sweep: {len(vgs)} points, at least 12 needed")
+    if not (vgs.min() < vgs_bias < vgs.max()):
+        raise FitError(f"gate sweep: bias {vgs_bias:.4g} V outside {vgs.min():.4g} to {vgs.max():.4g} V")
+    offset = vgs - vgs_bias
+    scale = np.max(np.abs(offset))
+    coefficients = np.polynomial.polynomial.polyfit(offset / scale, drain, 5)
+    a1 = coefficients[1] / scale
+    a3 = coefficients[3] / scale**3
+    if a1 <= 0:
+        raise FitError(f"gate sweep: drain current falls with the gate ({a1:.4g} S)")
+    return a1, a3 / a1
+
+
+def fit_match(y):
+    """series Cd1, and rsil with Cd2 in the shunt at RFOUT; any shunt on the D side is returned"""
+    if abs(y[0, 1] - y[1, 0]) > 1e-3 * abs(y[0, 1]):
+        raise FitError(f"output_match: Y12 {y[0, 1]:.4g} and Y21 {y[1, 0]:.4g} S differ")
+    series = -(y[0, 1] + y[1, 0]) / 2
+    shunt_d = y[0, 0] - series
+    shunt_out = y[1, 1] - series
+    if abs(shunt_d) > 0.1 * abs(shunt_out):
+        raise FitError(f"output_match: the shunt branch is on the D side ({shunt_d:.4g} S against "
+                       f"{shunt_out:.4g} S at RFOUT); are D and RFOUT swapped?")
+    rd1, cd1 = series_rc(1 / series, "output_match series")
+    rsil, cd2 = series_rc(1 / shunt_out, "output_match shunt at RFOUT")
+    return {"rd1": rd1, "cd1": cd1, "rsil": rsil, "cd2": cd2}, shunt_d
+
+
+def read_sweep(path, points):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    if not lines or lines[0].split()[:3] != ["v-sweep", "vgs", "drain"]:
+        raise FitError(f"{path}:1: expected v-sweep vgs drain, got {lines[0]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise FitError(f"{path}:{number}: garbled line {line!r}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}:{number}: garbled line {line!r}")
+        rows.append(values)
+    if len(rows) != points:
+        raise FitError(f"{path}: {len(rows)} rows, expected {points}")
+    data = np.array(rows)
+    return data[:, 1], data[:, 2]
+
+
+def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
+        fixture_path=ROOT / "bench" / "fixture.spice", temperature=27.0):
+    """every model parameter from block runs of lna_core, output_match and the top level's parts"""
+    folder = Path(folder)
+    top = TopLevel(top_path)
+    fixture = fixture_lines(fixture_path)
+
+    # top-level parts and the output match
+    deck, names = passive_deck(header, netlist, top)
+    passive = run_deck(folder, "model_passives", deck, names)
+    parameters = {}
+    for key in ("lg", "ls", "ld"):
+        resistance, inductance = series_rl(1 / complex_of(passive, "p", key), key)
+        parameters[key], parameters["r" + key] = inductance, resistance
+    parameters["cpad_in"] = shunt_c(complex_of(passive, "p", "padin"), "shunts at RFIN")
+    parameters["cpad_out"] = shunt_c(complex_of(passive, "p", "padout"), "shunts at RFOUT")
+    match = two_port([1, 0], [complex_of(passive, "p", "ia"), complex_of(passive, "p", "ib")],
+                     [0, 1], [complex_of(passive, "q", "ia"), complex_of(passive, "q", "ib")])
+    match_parameters, match_shunt_d = fit_match(match)
+    parameters.update(match_parameters)
+
+    # core at its bias
+    deck, names = core_deck(header, netlist, top, fixture)
+    core = run_deck(folder, "model_core", deck, names)
+    if core["choke"] >= GUARD_V:
+        raise FitError(f"lna_core operating point: gate and GB differ by {core['choke']:.3g} V")
+    y = two_port([complex_of(core, "g", "vg"), complex_of(core, "g", "vd")],
+                 [complex_of(core, "g", "ig"), complex_of(core, "g", "id")],
+                 [complex_of(core, "d", "vg"), complex_of(core, "d", "vd")],
+                 [complex_of(core, "d", "ig"), complex_of(core, "d", "id")])
+
+    # The reverse transfer is a capacitance from drain to gate; its share leaves the other three.
+    cgd = -y[0, 1].imag / OMEGA
+    if cgd < 0:
+        raise FitError(f"lna_core reverse transfer {y[0, 1]:.4g} S is not a capacitance from drain to gate")
+    bridge = 1j * OMEGA * cgd
+    z_ls = parameters["rls"] + 1j * OMEGA * parameters["ls"]
+    rg, cgs, gm = fit_input(y[0, 0] - bridge, y[1, 0] + bridge, z_ls)
+    g1, pole = fit_pole(gm)
+    output = y[1, 1] - bridge + match_shunt_d
+    if output.real < 0 or output.imag < 0:
+        raise FitError(f"lna_core output admittance {y[1, 1]:.4g} S is not a conductance and a capacitance")
+    rbank, cbank = series_rc(complex_of(core, "s", "vdd") / complex_of(core, "s", "isupply"),
+                             "lna_core supply")
+    parameters.update(rg=rg, cgs=cgs, g1=g1, fp=pole, gout=output.real, cout=output.imag / OMEGA,
+                      cgd=cgd, rbank=rbank, cbank=cbank)
+
+    # drain noise, less what the model's own gate-loop resistors put there through the transconductance
+    kt4 = 4 * BOLTZMANN * (temperature + 273.15)
+    loop = abs(y[1, 0] + bridge) ** 2 * kt4 * (rg + parameters["rls"])
+    drain_noise = core["drain_noise"] - loop
+    if drain_noise <= 0:
+        raise FitError(f"lna_core drain noise {core['drain_noise']:.4g} A2/Hz is under the gate loop's "
+                       f"{loop:.4g} A2/Hz")
+    parameters["gnd"] = drain_noise / kt4
+
+    # cubic term from the gate sweep
+    deck, names, points = sweep_deck(header, netlist, top, fixture, core["gate_v"])
+    run_deck(folder, "model_sweep", deck, names)
+    vgs, drain = read_sweep(folder / "sweep.txt", points)
+    gm_dc, ratio = fit_cubic(vgs, drain, core["vgs_v"])
+    if not 0.67 < gm_dc / g1 < 1.5:
+        raise FitError(f"lna_core transconductance: {gm_dc:.4g} S at DC against {g1:.4g} S at 2.44 GHz")
+    parameters["g3"] = g1 * ratio
+
+    checks = {"drain_current_a": core["drain_a"], "gm_dc_s": gm_dc, "reverse_ratio": abs(y[0, 1] / y[1, 0]),
+              "g3_over_g1": ratio}
+    return parameters, checks
+
+
+def model_card(parameters, name="sarwi_model"):
+    values = " ".join(f"{key}={value:.9g}" for key, value in sorted(parameters.items()))
+    return f".model {name} lna_va ({values})"
