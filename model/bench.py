@@ -36,7 +36,8 @@ def model_supply(fixture):
 
 
 def control_start(osdi):
-    return [".control", f"pre_osdi {osdi}"] if osdi else [".control"]
+    """a deck run outside signoff loads the model itself"""
+    return [".control", "set num_threads=1", f"pre_osdi {osdi}"] if osdi else [".control"]
 
 
 def model_noise_deck(head, card, fixture, osdi=None):

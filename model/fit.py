@@ -289,7 +289,10 @@ def sweep_deck(header, netlist, top, fixture, gate_v):
                       header, netlist, top)
     lines += core_fixture(top, fixture, [f"VGF G 0 dc {gate_v:.9g}"])
     points = int(round(2 * SWEEP_V / SWEEP_STEP_V))
+
+    # The cubic term is a hundredth of the linear one at the ends, so default tolerances would measure the solver.
     lines += [
+        ".option reltol=1e-7 abstol=1e-15 vntol=1e-10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -385,6 +388,20 @@ def fit_pole(gm):
                        "is not that of a single pole")
     pole = FREQUENCY / math.tan(-phase)
     return abs(gm) * math.hypot(1, FREQUENCY / pole), pole
+
+
+def fit_drain_noise(short_noise, y21, z_ls, loop_resistance, kt4):
+    """noise conductance of the drain current source from the noise into the drain short, gate shorted
+
+    The gate loop's resistors reach the short through Y21. The drain source itself returns through
+    Ls, which feeds back on the controlling voltage, so only 1 - Y21 Zls of it reaches the short.
+    """
+    loop = abs(y21) ** 2 * kt4 * loop_resistance
+    own = abs(1 - y21 * z_ls) ** 2
+    drain_noise = (short_noise - loop) / own
+    if drain_noise <= 0:
+        raise FitError(f"lna_core drain noise {short_noise:.4g} A2/Hz is under the gate loop's {loop:.4g} A2/Hz")
+    return drain_noise / kt4
 
 
 def fit_cubic(vgs, drain, vgs_bias):
@@ -491,14 +508,10 @@ def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
     parameters.update(rg=rg, cgs=cgs, g1=g1, fp=pole, gout=output.real, cout=output.imag / OMEGA,
                       cgd=cgd, rbank=rbank, cbank=cbank)
 
-    # drain noise, less what the model's own gate-loop resistors put there through the transconductance
+    # drain noise
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
-    loop = abs(y[1, 0] + bridge) ** 2 * kt4 * (rg + parameters["rls"])
-    drain_noise = core["drain_noise"] - loop
-    if drain_noise <= 0:
-        raise FitError(f"lna_core drain noise {core['drain_noise']:.4g} A2/Hz is under the gate loop's "
-                       f"{loop:.4g} A2/Hz")
-    parameters["gnd"] = drain_noise / kt4
+    parameters["gnd"] = fit_drain_noise(core["drain_noise"], y[1, 0] + bridge, z_ls,
+                                        rg + parameters["rls"], kt4)
 
     # cubic term from the gate sweep
     deck, names, points = sweep_deck(header, netlist, top, fixture, core["gate_v"])

@@ -1,0 +1,31 @@
+* Behavioural lna_core and output_match with known parameters
+
+* The drain current is g1 (u + k3 u^3) through a single pole at fp, with u across CGS.
+.subckt lna_core G S D VDD VSS IREF
+.param rg=8 cgs=400f g1=11m k3=10 fp=5g cgd=3f gout=50u cout=100f gnd=6m
+RREF IREF VSS 5k noisy=0
+RGB GB VSS 1k noisy=0
+RCHOKE GB G 1meg noisy=0
+RG G GI {rg}
+CGS GI S {cgs}
+BNL VSS PX I=v(gi,s) + k3*v(gi,s)*v(gi,s)*v(gi,s)
+RPX PX VSS 1 noisy=0
+CPX PX VSS {1/(2*3.14159265358979*fp)}
+GDRAIN D S PX VSS {g1}
+IBIAS D S 0.7m
+RNOISE NN VSS {1/gnd}
+VNOISE NN VSS 0
+FNOISE D S VNOISE 1
+CGD G D {cgd}
+ROUT D VSS {1/gout} noisy=0
+COUT D VSS {cout}
+RBANK VDD BANK 2 noisy=0
+CBANK BANK VSS 30p
+.ends lna_core
+
+.subckt output_match D RFOUT VSS
+RCD1 D M 0.05
+CD1 M RFOUT 280f
+RSIL RFOUT SHUNT 11
+CD2 SHUNT VSS 270f
+.ends output_match
