@@ -13,11 +13,11 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
 
     // INPUT MATCH
     parameter real lg = 10.35e-9 from (0:inf);
-    parameter real rlg = 1.587 from (0:inf);
+    parameter real rlg = 15.87 from (0:inf);
     parameter real ls = 1.1e-9 from (0:inf);
-    parameter real rls = 0.169 from (0:inf);
-    parameter real rg = 5 from (0:inf);                 // gate-side loss of the core
-    parameter real cgs = 300e-15 from (0:inf);          // capacitance across the controlling voltage
+    parameter real rls = 1.687 from (0:inf);
+    parameter real rg = 8 from (0:inf);                 // gate-side loss of the core
+    parameter real cgs = 400e-15 from (0:inf);          // capacitance across the controlling voltage
 
     // TRANSCONDUCTANCE
     parameter real g1 = 10e-3 from (0:inf);
@@ -28,7 +28,7 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
 
     // OUTPUT TANK
     parameter real ld = 11.6e-9 from (0:inf);
-    parameter real rld = 1.778 from (0:inf);
+    parameter real rld = 17.78 from (0:inf);
     parameter real cout = 100e-15 from [0:inf);
     parameter real gout = 1e-5 from [0:inf);
 
