@@ -59,6 +59,9 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
         I(RFOUT, VSS) <+ cpad_out * ddt(V(RFOUT, VSS));
 
         // INPUT MATCH
+        // Each inductor's loss is a conductance with its noise on an inner node. Written as
+        // V(branch) <+ r*I(branch) plus white_noise on the branch, the compiled model lost Lg's noise
+        // and moved S21 by 0.3 dB.
         V(lg_branch) <+ lg * ddt(I(lg_branch));
         I(LG, G) <+ V(LG, G) / rlg;
         I(LG, G) <+ white_noise(kt4 / rlg, "lg");
