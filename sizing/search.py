@@ -15,7 +15,7 @@ from sizing import lna
 # CS-LNAs, Section IV: gm/ID 5 to 21 V^-1 by 0.5 and ID 0.4 to 1.4 mA by 0.1.
 GM_ID = tuple(5.0 + 0.5 * step for step in range(33))
 CURRENTS = tuple(round(0.4e-3 + 0.1e-3 * step, 10) for step in range(11))
-INDUCTORS = tuple(round((6.0 + 0.5 * step) * 1e-9, 12) for step in range(13))  # 6 to 12 nH
+INDUCTORS = tuple(round((1.0 + 0.5 * step) * 1e-9, 12) for step in range(23))  # 1 to 12 nH
 SUPPLY = 1.2
 BIAS_CURRENT = 0.12e-3  # the shipped design's reference, copy and stack branches at tt
 SLOW_GAIN_FLOOR = 11.0  # dB at ss_hot: the specification's 9 dB, 1 dB for the calculation, 1 dB for the rest
