@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout plot tables typical test pytest signoff rules records crossings feed_sweep clean
+.PHONY: all netlists layout plot plots tables typical test pytest signoff rules records crossings feed_sweep clean
 
 all: netlists layout
 
@@ -87,6 +87,12 @@ crossings: netlists layout
 # sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
 feed_sweep: netlists
 	python3 tools/feed_sweep.py
+
+# DATASHEET CURVES
+# Simulates the extracted core for about five minutes, most of it the two-tone run. The Pareto
+# frontier (doc/pareto.png) is made by its own target, pareto, which this rule waits for.
+plots: netlists layout plot pareto
+	python3 tools/plots.py
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

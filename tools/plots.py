@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "bench")]
+
+import figures  # noqa: E402
+from twotone_post import PostError, read_wrdata, tone_powers  # noqa: E402
+
+CONFIG = "signoff/sarwi.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_bcs", "ff_cold")
+STARTUP_CORNERS = ("tt", "ss_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ss_hot_bcs": "tab:orange",
+           "ff_cold": "tab:green"}
+BAND_HZ = (2.400e9, 2.4835e9)
+
+# Bias sweeps: each corner's models and passives at the swept supply or temperature
+BIAS_CORNERS = {"tt": "tt", "ss_cold": "ss, wcs passives", "ff_cold": "ff, bcs passives"}
+SUPPLIES_V = (1.08, 1.12, 1.16, 1.20, 1.24, 1.28, 1.32)
+TEMPERATURES_C = (-40, -15, 10, 35, 60, 85)
+NOMINAL_VDD = 1.2
+NOMINAL_TEMP = 27
+
+# Two-tone window and load as in the two-tone post
+TONE_PIN_DBM = -35
+TONE_START_S = 10e-9
+TONE_WINDOW_S = 50e-9
+TONE_LOAD_OHM = 50.0
+SPECTRUM_HZ = (2.30e9, 2.58e9)
+TONES_HZ = {"f1": 2.420e9, "f2": 2.460e9, "2f1-f2": 2.380e9, "2f2-f1": 2.500e9}
+
+SIZE_IN = (6.4, 4.0)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# SIMULATIONS
+
+def signoff_sim(store, group, benches, corners, at=()):
+    """One signoff sim call; its runs land in store/group/spec/BENCH/CORNER..."""
+    out = store / group
+    if out.is_relative_to(ROOT):
+        out = out.relative_to(ROOT)
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
+               "-j", "2", "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
+    started = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (store / f"{group}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise PlotError(f"{' '.join(command)} exited {result.returncode}, see {store / group}.log")
+    return " ".join(command), time.monotonic() - started
+
+
+def simulate(store):
+    supplies = "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES_V)
+    temperatures = "temp=" + ",".join(f"{temp:g}" for temp in TEMPERATURES_C)
+
+    # The two-tone run takes minutes, so it shares the first call with the short ones at tt.
+    calls = [
+        ("tt", ["twotone", "curves_sp", "curves_noise", "curves_startup"], ["tt"], ()),
+        ("corners", ["curves_sp", "curves_noise"], CORNERS[1:], ()),
+        ("startup", ["curves_startup"], STARTUP_CORNERS[1:], ()),
+        ("supply", ["operating"], BIAS_CORNERS, (supplies, f"temp={NOMINAL_TEMP}")),
+        ("temperature", ["operating"], BIAS_CORNERS, (temperatures, f"vdd={NOMINAL_VDD}")),
+    ]
+    commands = []
+    for group, benches, corners, at in calls:
+        command, seconds = signoff_sim(store, group, benches, corners, at)
+        print(f"plots: {seconds:5.0f} s  {command}", flush=True)
+        commands.append(command)
+    return commands
+
+
+def run_folder(store, bench, corner):
+    group = "tt" if corner == "tt" else ("corners" if bench != "curves_startup" else "startup")
+    folder = store / group / "spec" / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no run")
+    return folder
+
+
+# READERS
+
+def read_curve(path):
+    try:
+        scale, values = read_wrdata(Path(path))
+    except PostError as error:
+        raise PlotError(str(error)) from None
+    if len(scale) < 3:
+        raise PlotError(f"{path}: too few points")
+    if np.any(np.diff(scale) <= 0):
+        raise PlotError(f"{path}: scale is not increasing")
+    return scale, values
+
+
+def read_figures(path, names):
+    try:
+        found = figures.read_figures(path)
+    except figures.FigureError as error:
+        raise PlotError(str(error)) from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+CONDITION_LINES = {
+    "process": re.compile(r"^\.lib \S*cornerMOSlv\.lib mos_(\w+)\s*$", re.M),
+    "temp": re.compile(r"^\.temp (\S+)\s*$", re.M),
+    "vdd": re.compile(r"^\.param vdd=(\S+)\s*$", re.M),
+}
+
+
+def run_conditions(path):
+    """Process, temperature and supply that a signoff run deck was written for."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    conditions = {}
+    for name, pattern in CONDITION_LINES.items():
+        # A sweep of vdd away from tt repeats the supply's line, with the same value.
+        found = set(pattern.findall(text))
+        if len(found) != 1:
+            raise PlotError(f"{path}: {len(found)} values of {name}, expected one")
+        conditions[name] = found.pop()
+    try:
+        conditions["temp"] = float(conditions["temp"])
+        conditions["vdd"] = float(conditions["vdd"])
+    except ValueError:
+        raise PlotError(f"{path}: temperature or supply is not a number") from None
+    return conditions
+
+
+def power_mw(vdd, supply_ua):
+    return vdd * supply_ua * 1e-3
+
+
+def bias_points(folder):
+    """Operating runs of one sweep, as (process, temp, vdd, m1_ua, supply_ua, power_mw) sorted."""
+    runs = sorted(Path(folder).glob("*/run.sp"))
+    if not runs:
+        raise PlotError(f"{folder}: no operating runs")
+    points = []
+    for run in runs:
+        conditions = run_conditions(run)
+        found = read_figures(run.parent / "run.log", ("m1_ua", "supply_ua"))
+        points.append((conditions["process"], conditions["temp"], conditions["vdd"], found["m1_ua"],
+                       found["supply_ua"], power_mw(conditions["vdd"], found["supply_ua"])))
+    return sorted(points)
+
+
+def extremes(values_by_corner):
+    """Least and greatest over corners of (least, greatest) pairs, each with its corner."""
+    if not values_by_corner:
+        raise PlotError("no corners")
+    low = min(values_by_corner, key=lambda corner: values_by_corner[corner][0])
+    high = max(values_by_corner, key=lambda corner: values_by_corner[corner][1])
+    return (values_by_corner[low][0], low), (values_by_corner[high][1], high)
+
+
+def spectrum_dbm(path):
+    """Output power in dBm into the load at each DFT bin of the two-tone window inside SPECTRUM_HZ."""
+    spacing = 1 / TONE_WINDOW_S
+    first = math.ceil(SPECTRUM_HZ[0] / spacing - 1e-9)
+    last = math.floor(SPECTRUM_HZ[1] / spacing + 1e-9)
+    frequencies = [index * spacing for index in range(first, last + 1)]
+    try:
+        powers = tone_powers(Path(path), frequencies, TONE_START_S, TONE_WINDOW_S, TONE_LOAD_OHM)
+    except PostError as error:
+        raise PlotError(str(error)) from None
+    return np.array(frequencies), np.array(powers)
+
+
+# PLOTTING
+
+def new_figure(rows=1):
+    figure, axes = plt.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def finish(figure, path, tag, source):
+    figure.text(0.995, 0.005, tag, ha="right", va="bottom", fontsize=8, color="0.35")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    metadata = {"Software": None, "Source": "tools/plots.py (make plots)", "Comment": source}
+    figure.savefig(path, dpi=DPI, metadata=metadata, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    print(f"plots: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+
+
+def shade_band(axis):
+    axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.88", zorder=0, lw=0)
+
+
+def plot_s_parameter(store, doc, name, label, command):
+    figure, (axis,) = new_figure()
+    shade_band(axis)
+    for corner in CORNERS:
+        frequency, value = read_curve(run_folder(store, "curves_sp", corner) / f"curves_{name}.txt")
+        axis.plot(frequency / 1e9, value, color=COLOURS[corner], lw=1.2, label=corner)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel(f"{label} (dB)")
+    axis.set_xlim(1, 4)
+    axis.grid(True, color="0.9", lw=0.6)
+    axis.legend(fontsize=8, ncol=1, loc="best", frameon=False)
+    finish(figure, doc / f"{name}.png", "extracted", command)
+
+
+def plot_noise(store, doc, command):
+    figure, (axis,) = new_figure()
+    shade_band(axis)
+    for corner in CORNERS:
+        frequency, value = read_curve(run_folder(store, "curves_noise", corner) / "curves_nf.txt")
+        axis.plot(frequency / 1e9, value, color=COLOURS[corner], lw=1.2, label=corner)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Noise figure (dB)")
+    axis.set_xlim(2.0, 2.9)
+    axis.grid(True, color="0.9", lw=0.6)
+    axis.legend(fontsize=8, loc="best", frameon=False)
+    finish(figure, doc / "nf.png", "extracted", command)
+
+
+def plot_spectrum(store, doc, command):
+    frequency, power = spectrum_dbm(run_folder(store, "twotone", "tt") / "twotone_iip3.txt")
+    figure, (axis,) = new_figure()
+    floor = 20 * math.floor(power.min() / 20) - 10
+    axis.vlines(frequency / 1e9, floor, power, color="black", lw=1.5, label=f"tt, {TONE_PIN_DBM} dBm a tone")
+    axis.plot(frequency / 1e9, power, "o", color="black", ms=3)
+    for name, tone in TONES_HZ.items():
+        index = int(np.argmin(abs(frequency - tone)))
+        axis.annotate(f"{name}\n{power[index]:.1f} dBm", (tone / 1e9, power[index]), xytext=(0, 6),
+                      textcoords="offset points", ha="center", va="bottom", fontsize=8)
+    axis.set_ylim(floor, power.max() + 30)
+    axis.set_xlim(SPECTRUM_HZ[0] / 1e9 - 0.01, SPECTRUM_HZ[1] / 1e9 + 0.01)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Output power into 50 ohm (dBm)")
+    axis.grid(True, color="0.9", lw=0.6)
+    axis.legend(fontsize=8, loc="upper right", frameon=False)
+    finish(figure, doc / "twotone_spectrum.png", "extracted", command)
+    return {name: float(power[int(np.argmin(abs(frequency - tone)))]) for name, tone in TONES_HZ.items()}
+
+
+def plot_startup(store, doc, command):
+    figure, (voltages, currents) = new_figure(rows=2)
+    for corner in STARTUP_CORNERS:
+        folder = run_folder(store, "curves_startup", corner)
+        colour = COLOURS[corner]
+        for name, label, style in (("a", "A", "-"), ("g", "G", "--")):
+            moment, value = read_curve(folder / f"curves_{name}.txt")
+            voltages.plot(moment * 1e6, value, style, color=colour, lw=1.1, label=f"V({label}), {corner}")
+        for name, label, style in (("m1", "M1", "-"), ("supply", "supply", "--")):
+            moment, value = read_curve(folder / f"curves_{name}.txt")
+            currents.plot(moment * 1e6, value, style, color=colour, lw=1.1, label=f"I({label}), {corner}")
+    voltages.set_ylabel("Voltage (V)")
+    currents.set_ylabel("Current (uA)")
+    currents.set_xlabel("Time (us)")
+    currents.set_xlim(0, 40)
+    for axis in (voltages, currents):
+        axis.grid(True, color="0.9", lw=0.6)
+        axis.legend(fontsize=7, loc="lower right", ncol=2, frameon=False)
+    finish(figure, doc / "startup.png", "extracted", command)
+
+
+def plot_bias(points, doc, name, column, label, command):
+    figure, (axis,) = new_figure()
+    processes = {"tt": "tt", "ss": "ss_cold", "ff": "ff_cold"}
+    for process, corner in processes.items():
+        chosen = [point for point in points if point[0] == process]
+        if not chosen:
+            raise PlotError(f"{name}: no runs of process {process}")
+        x = [point[column] for point in chosen]
+        axis.plot(x, [point[4] for point in chosen], "-o", ms=3, color=COLOURS[corner], lw=1.2,
+                  label=f"supply, {BIAS_CORNERS[corner]}")
+        axis.plot(x, [point[3] for point in chosen], "--s", ms=3, color=COLOURS[corner], lw=1.2,
+                  label=f"M1, {BIAS_CORNERS[corner]}")
+    axis.set_xlabel(label)
+    axis.set_ylabel("Current (uA)")
+    axis.grid(True, color="0.9", lw=0.6)
+    axis.legend(fontsize=7, ncol=3, loc="center", frameon=False)
+    finish(figure, doc / f"{name}.png", "extracted", command)
+
+
+# RECORD
+
+def bias_table(title, points):
+    lines = [title, "process  temp_c  vdd_v  m1_ua   supply_ua  power_mw"]
+    for process, temp, vdd, m1, supply, power in points:
+        lines.append(f"{process:8s} {temp:6.0f} {vdd:6.2f} {m1:7.1f} {supply:9.1f} {power:9.3f}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "plots")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    parser.add_argument("--reuse", action="store_true", help="plot the runs already in --out")
+    arguments = parser.parse_args()
+
+    store = arguments.out.resolve()
+    doc = arguments.doc.resolve()
+    try:
+        if arguments.reuse:
+            commands = (store / "commands.txt").read_text().splitlines() if (store / "commands.txt").is_file() else []
+            if len(commands) != 5:
+                raise PlotError(f"{store}: no complete set of runs to reuse")
+        else:
+            store.mkdir(parents=True, exist_ok=True)
+            (store / "commands.txt").unlink(missing_ok=True)
+            commands = simulate(store)
+            (store / "commands.txt").write_text("\n".join(commands) + "\n")
+        tt_call, corners_call, startup_call, supply_call, temperature_call = commands
+        both = f"{tt_call}; {corners_call}"
+
+        # curves
+        doc.mkdir(parents=True, exist_ok=True)
+        for name, label in (("s11", "S11"), ("s21", "S21"), ("s22", "S22")):
+            plot_s_parameter(store, doc, name, label, both)
+        plot_noise(store, doc, both)
+        products = plot_spectrum(store, doc, tt_call)
+        plot_startup(store, doc, f"{tt_call}; {startup_call}")
+        supply_points = bias_points(store / "supply" / "spec" / "operating")
+        temperature_points = bias_points(store / "temperature" / "spec" / "operating")
+        plot_bias(supply_points, doc, "bias_supply", 2, "Supply (V)", supply_call)
+        plot_bias(temperature_points, doc, "bias_temperature", 1, "Temperature (C)", temperature_call)
+
+        # figures for the record
+        names = ("s22_band_min_db", "s22_band_max_db", "s21_carrier_db", "s22_carrier_db")
+        band = {}
+        lines = ["S22 in band and at 2.44 GHz, extracted",
+                 "corner      s22_band_min_db s22_band_max_db s22_carrier_db s21_carrier_db nf_carrier_db"]
+        for corner in CORNERS:
+            found = read_figures(run_folder(store, "curves_sp", corner) / "run.log", names)
+            noise = read_figures(run_folder(store, "curves_noise", corner) / "run.log", ("nf_carrier_db",))
+            band[corner] = (found["s22_band_min_db"], found["s22_band_max_db"])
+            lines.append(f"{corner:11s} {found['s22_band_min_db']:15.2f} {found['s22_band_max_db']:15.2f} "
+                         f"{found['s22_carrier_db']:14.2f} {found['s21_carrier_db']:14.2f} "
+                         f"{noise['nf_carrier_db']:13.2f}")
+        (low, low_corner), (high, high_corner) = extremes(band)
+        lines.append(f"S22 in band over the corners: least {low:.2f} dB ({low_corner}), "
+                     f"greatest {high:.2f} dB ({high_corner})")
+        lines.append("")
+        lines.append("Two-tone output at tt, -35 dBm a tone: "
+                     + ", ".join(f"{name} {power:.2f} dBm" for name, power in products.items()))
+        lines.append("")
+        lines += bias_table(f"Bias against supply at {NOMINAL_TEMP} C", supply_points)
+        lines.append("")
+        lines += bias_table(f"Bias against temperature at {NOMINAL_VDD} V", temperature_points)
+        lines.append("")
+        lines += ["Runs:"] + commands
+    except (PlotError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+
+    text = "\n".join(lines)
+    print(text)
+    (store / "record.txt").write_text(text + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
