@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout model plot tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean
+.PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean
 
 all: netlists layout model
 
@@ -87,22 +87,25 @@ rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/layout/lna_core.gds --cell lna_core
 
 # RECORDS OUTSIDE CI
-records: netlists layout
+records: netlists layout model
 	bash tools/records.sh
 
-crossings: netlists layout
+crossings: netlists layout model
 	bash tools/crossings.sh
 
 # sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
-feed_sweep: netlists
+feed_sweep: netlists model
 	python3 tools/feed_sweep.py
 
 # Gain and IM3 of the model against input power, fitted at tt on the extracted core
 linearity: netlists layout model
 	python3 -m model.linearity
 
-clean:
-	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
+# DATASHEET CURVES
+# Simulates the extracted core for about five minutes, most of it the two-tone run. The Pareto
+# frontier (doc/pareto.png) is made by its own target, pareto, which this rule waits for.
+plots: netlists layout model plot pareto
+	python3 tools/plots.py
 
 # SIZING
 # The search writes build/sizing/search.txt and the CSVs of every design and of the frontier.
@@ -118,3 +121,6 @@ pareto:
 compare:
 	python3 -m sizing.compare --out build/compare
 	cp build/compare/table.md records/compare.md
+
+clean:
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +
