@@ -21,12 +21,12 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - high
      - A large Ct with Lg near 7 nH loses gain and noise, and S21 at ss_hot falls under 9 dB.
      - Lg 10.35 nH, Ld 11.6 nH, M2 at half of M1's width. The match is sized with Cgd of M1 and the cascode node in place.
-     - Sign-off, extracted: S21 12.38 dB at tt and 11.52 dB at ss_hot. The sizing comparison with ngspice at twelve points is not built (``table1_comparison``).
+     - Sign-off, extracted: S21 12.38 dB at tt and 11.52 dB at ss_hot. ``make compare``: the sizing calculation agrees with ngspice at the twelve points of Table I of "MOST Moderate-Weak Inversion Region as the Optimum Design Zone for CMOS 2.4-GHz CS-LNAs" within 0.83 dB of gain and 0.17 dB of NF (model against schematic, finger by finger, no layout). ``make search``: the frontier at 0.98 mW has Lg 9 nH and gm/ID 14.5, 0.12 dB of NF under the shipped sizes.
    * - R3
      - medium
      - NF at ss_hot could reach 4.0 to 4.3 dB before extraction.
      - NF is budgeted at ss_hot.
-     - Sign-off, extracted: NF 2.52 dB at tt, 2.94 dB at ss_hot, 3.02 dB at ss_hot_bcs. Records, noise budget on the schematic (one ng=35 M1 with the RF model's 40 ohm gate offset), F - 1 at tt: M1 0.59, M2 0.25, Lg 0.33, Ld 0.06, Ls 0.02, Rchoke 0.03, NF 3.60 dB. The budget cannot group the extracted fingers, which are renumbered.
+     - Sign-off, extracted: NF 2.52 dB at tt, 2.94 dB at ss_hot, 3.02 dB at ss_hot_bcs. Records, noise budget on the schematic (one ng=35 M1 with the RF model's 40 ohm gate offset), F - 1 at tt: M1 0.59, M2 0.25, Lg 0.33, Ld 0.06, Ls 0.02, Rchoke 0.03, NF 3.60 dB. The budget cannot group the extracted fingers, which are renumbered. The sizing calculation of the shipped sizes in the finger-by-finger form (``python3 -m sizing.lna --shipped``, model), F - 1 at tt: Lg 0.334, M1 0.206, M2 0.148, Ld 0.049, Rchoke 0.028, Ls 0.019, M1's gate resistance 0.015, NF 2.55 dB, against 2.52 dB extracted.
    * - R4
      - medium
      - Extra 50 ohm resistors beside the .sp ports misread S11 and S21.
@@ -40,8 +40,8 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
    * - R6
      - medium
      - A model transconductance from a DC sweep misses the cascode node.
-     - Linear model parameters from AC block runs.
-     - Not built yet: ``model``.
+     - Linear model parameters from AC block runs: Y11 and Y21 of ``lna_core`` at 2.44 GHz with its source through Ls and its drain AC-shorted, the output match as a two-port. g2 and g3 come from a DC sweep of the drain current, the headroom knee from a drain sweep, the drain noise from .noise into the drain short.
+     - Closed. Sign-off at tt, extracted: model.s21_error_db 0.079 dB (model 12.30 dB, transistors 12.38 dB). ``tests/test_model_fit.py`` fits a behavioural core with a known single pole, square and cubic terms, noise and knee, and catches a doubled gm, a reversed drain current and swapped match ports.
    * - R7
      - high
      - A power run ramped from 0 V with an ideal reference sends node A to 200 V, and an early window reads the settling bias.
@@ -71,7 +71,7 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - high
      - The extracted M1 is simulated finger by finger with about 1 ohm of gate resistance where the schematic's one instance carries 40 ohm, so a match that leans on the gate resistance detunes.
      - The real part of Zin comes from gm Ls / Ct: Ls 1.1 nH, C_ext 150 fF, Lg 10.35 nH, centred on the extraction (S11 least at 2.4425 GHz at tt, extracted).
-     - Records, S11 in band / S21 / NF, schematic against extracted: tt -16.9 / 10.43 / 3.60 against -24.1 dB / 12.38 dB / 2.52 dB; ss_cold -14.4 / 11.07 / 2.81 against -18.2 / 12.60 / 1.95; ss_hot -16.8 / 10.04 / 4.00 against -24.6 / 11.52 / 2.94; ss_hot_bcs -19.1 / 9.56 / 4.21 against -15.3 / 11.82 / 3.02; ff_cold -16.7 / 10.22 / 3.06 against -23.2 / 12.53 / 2.02. The extracted figures are the ones signed off.
+     - Records, S11 in band / S21 / NF, schematic against extracted: tt -16.9 / 10.43 / 3.60 against -24.1 dB / 12.38 dB / 2.52 dB; ss_cold -14.4 / 11.07 / 2.81 against -18.2 / 12.60 / 1.95; ss_hot -16.8 / 10.04 / 4.00 against -24.6 / 11.52 / 2.94; ss_hot_bcs -19.1 / 9.56 / 4.21 against -15.3 / 11.82 / 3.02; ff_cold -16.7 / 10.22 / 3.06 against -23.2 / 12.53 / 2.02. The extracted figures are the ones signed off. The gm/ID tables measure one 4 um finger at 73.9 ohm of gate resistance at tt (the 40 ohm offset, about 25 ohm of interface and 8 ohm of poly), so the 35 fingers carry 2.1 ohm rather than the 1.1 ohm of the offset alone. The sizing calculation uses 2.1 ohm.
    * - D2
      - medium
      - Hot devices with small capacitors were no corner, and there the match is worst.

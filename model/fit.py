@@ -15,6 +15,9 @@ GUARD_V = 1e-4          # gate against GB, as in the benches
 SWEEP_V = 0.04          # half span of the gate sweep for the cubic term
 SWEEP_STEP_V = 0.002
 SENSE_OHM = 1.0         # drain current sense in the noise run
+KNEE_START_V = 0.0      # drain sweep for the headroom knee, up to the bias point
+KNEE_LEVEL = 0.9        # share of the bias current that sets the knee
+KNEE_STEP_V = 0.005
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -224,7 +227,7 @@ def deck_head(title, header, netlist, top):
     return [f"* {title}", f".include {header}", f".include {netlist}", *top.include_lines()]
 
 
-def core_fixture(top, fixture, gate_drive):
+def core_fixture(top, fixture, gate_drive, drain_forced=False):
     """the core biased as in the LNA: supply feed, reference, Ls, Ld's DC drop and the wire loads"""
     nets = {top.gate: "G", top.source: "S", top.drain: "D", top.vdd: "VDD", top.vss: "0"}
     lines = list(fixture)
@@ -235,8 +238,11 @@ def core_fixture(top, fixture, gate_drive):
         lines += [shunt.line(nets) for shunt in top.shunts(net)]
 
     # Ld carries the drain current through its loss, and 1 mH keeps its reactance and noise out.
-    lines.append(top.ld.line({top.vdd: "VDD", top.drain: "DFEED"}))
-    lines.append("LFEED DFEED DFEED2 1m")
+    if drain_forced:
+        lines.append("VDF DFEED2 0 dc {vdd}")
+    else:
+        lines.append(top.ld.line({top.vdd: "VDD", top.drain: "DFEED"}))
+        lines.append("LFEED DFEED DFEED2 1m")
     lines.append("VIDRAIN DFEED2 D dc 0")
     lines += gate_drive
     return lines
@@ -255,9 +261,10 @@ def core_deck(header, netlist, top, fixture):
         "let gate_v = v(g)",
         "let vgs_v = v(g) - v(s)",
         "let drain_a = i(vidrain)",
-        "print choke gate_v vgs_v drain_a",
+        "let drain_v = v(d)",
+        "print choke gate_v vgs_v drain_a drain_v",
     ]
-    names = ["choke", "gate_v", "vgs_v", "drain_a"]
+    names = ["choke", "gate_v", "vgs_v", "drain_a", "drain_v"]
 
     # gate, drain and supply drives, one at a time
     runs = [("g", "alter vg acmag=1"), ("d", "alter vg acmag=0\nalter vd acmag=1"),
@@ -306,6 +313,30 @@ def sweep_deck(header, netlist, top, fixture, gate_v):
         ".end",
     ]
     return "\n".join(lines) + "\n", ["sweep_points"], points + 1
+
+
+def knee_deck(header, netlist, top, fixture, gate_v, drain_v):
+    lines = deck_head("lna_core drain current against its drain voltage, gate held at the LNA's bias",
+                      header, netlist, top)
+    lines += core_fixture(top, fixture, [f"VGF G 0 dc {gate_v:.9g}"], drain_forced=True)
+    lines[lines.index("VDF DFEED2 0 dc {vdd}")] = f"VDF DFEED2 0 dc {drain_v:.9g}"
+
+    # The sweep ends on the bias point itself.
+    start = drain_v - math.floor((drain_v - KNEE_START_V) / KNEE_STEP_V) * KNEE_STEP_V
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vdf {start:.9g} {drain_v + KNEE_STEP_V / 2:.9g} {KNEE_STEP_V:g}",
+        "let vds = v(d)",
+        "let drain = i(vidrain)",
+        "wrdata knee.txt vds drain",
+        "let knee_points = length(vds)",
+        "print knee_points",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["knee_points"]
 
 
 def passive_deck(header, netlist, top):
@@ -404,8 +435,8 @@ def fit_drain_noise(short_noise, y21, z_ls, loop_resistance, kt4):
     return drain_noise / kt4
 
 
-def fit_cubic(vgs, drain, vgs_bias):
-    """g1 and g3/g1 of the drain current about the bias, from a polynomial over the sweep"""
+def fit_polynomial(vgs, drain, vgs_bias):
+    """g1, g2/g1 and g3/g1 of the drain current about the bias, from a polynomial over the sweep"""
     vgs = np.asarray(vgs, dtype=float)
     drain = np.asarray(drain, dtype=float)
     if len(vgs) < 12 or len(vgs) != len(drain):
@@ -416,10 +447,36 @@ def fit_cubic(vgs, drain, vgs_bias):
     scale = np.max(np.abs(offset))
     coefficients = np.polynomial.polynomial.polyfit(offset / scale, drain, 5)
     a1 = coefficients[1] / scale
+    a2 = coefficients[2] / scale**2
     a3 = coefficients[3] / scale**3
     if a1 <= 0:
         raise FitError(f"gate sweep: drain current falls with the gate ({a1:.4g} S)")
-    return a1, a3 / a1
+    return a1, a2 / a1, a3 / a1
+
+
+def fit_knee(drain_v, drain, bias_v):
+    """knee voltage of h = tanh(v / vknee), from the drain current with its channel-length modulation taken out"""
+    drain_v = np.asarray(drain_v, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    if len(drain_v) < 20 or len(drain_v) != len(drain):
+        raise FitError(f"drain sweep: {len(drain_v)} points, at least 20 needed")
+    if np.any(np.diff(drain_v) <= 0):
+        raise FitError("drain sweep: drain voltage does not rise")
+    if not drain_v[0] < bias_v <= drain_v[-1] + 1e-9:
+        raise FitError(f"drain sweep: bias {bias_v:.4g} V outside {drain_v[0]:.4g} to {drain_v[-1]:.4g} V")
+    full = float(np.interp(bias_v, drain_v, drain))
+    if full <= 0:
+        raise FitError(f"drain sweep: {full:.4g} A at the bias point")
+    conductance = (drain[-1] - drain[-5]) / (drain_v[-1] - drain_v[-5])
+    share = drain / (full * (1 + conductance / full * (drain_v - bias_v)))
+    above = np.nonzero(share >= KNEE_LEVEL)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise FitError(f"drain sweep: the current does not cross {KNEE_LEVEL:.0%} of its bias value inside the sweep")
+    index = above[0]
+    low_v, high_v = drain_v[index - 1], drain_v[index]
+    low, high = share[index - 1], share[index]
+    level_v = low_v + (high_v - low_v) * (KNEE_LEVEL - low) / (high - low)
+    return level_v / math.atanh(KNEE_LEVEL)
 
 
 def fit_match(y):
@@ -437,13 +494,13 @@ def fit_match(y):
     return {"rd1": rd1, "cd1": cd1, "rsil": rsil, "cd2": cd2}, shunt_d
 
 
-def read_sweep(path, points):
+def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: missing")
     lines = path.read_text().split("\n")
-    if not lines or lines[0].split()[:3] != ["v-sweep", "vgs", "drain"]:
-        raise FitError(f"{path}:1: expected v-sweep vgs drain, got {lines[0]!r}")
+    if not lines or lines[0].split()[:3] != list(columns):
+        raise FitError(f"{path}:1: expected {' '.join(columns)}, got {lines[0]!r}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -455,7 +512,7 @@ def read_sweep(path, points):
         if len(values) != 3 or not all(math.isfinite(value) for value in values):
             raise FitError(f"{path}:{number}: garbled line {line!r}")
         rows.append(values)
-    if len(rows) != points:
+    if points is not None and len(rows) != points:
         raise FitError(f"{path}: {len(rows)} rows, expected {points}")
     data = np.array(rows)
     return data[:, 1], data[:, 2]
@@ -517,13 +574,21 @@ def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
     deck, names, points = sweep_deck(header, netlist, top, fixture, core["gate_v"])
     run_deck(folder, "model_sweep", deck, names)
     vgs, drain = read_sweep(folder / "sweep.txt", points)
-    gm_dc, ratio = fit_cubic(vgs, drain, core["vgs_v"])
+    gm_dc, square, cube = fit_polynomial(vgs, drain, core["vgs_v"])
     if not 0.67 < gm_dc / g1 < 1.5:
         raise FitError(f"lna_core transconductance: {gm_dc:.4g} S at DC against {g1:.4g} S at 2.44 GHz")
-    parameters["g3"] = g1 * ratio
+    parameters["imax"] = core["drain_a"]
+
+    # headroom knee from the drain sweep
+    deck, names = knee_deck(header, netlist, top, fixture, core["gate_v"], core["drain_v"])
+    knee = run_deck(folder, "model_knee", deck, names)
+    drain_v, drain_i = read_sweep(folder / "knee.txt", int(knee["knee_points"]), ("v-sweep", "vds", "drain"))
+    parameters["vknee"] = fit_knee(drain_v, drain_i, core["drain_v"])
+    parameters["g2"] = g1 * square
+    parameters["g3"] = g1 * cube
 
     checks = {"drain_current_a": core["drain_a"], "gm_dc_s": gm_dc, "reverse_ratio": abs(y[0, 1] / y[1, 0]),
-              "g3_over_g1": ratio}
+              "g2_over_g1": square, "g3_over_g1": cube}
     return parameters, checks
 
 

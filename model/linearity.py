@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import re
 import shlex
@@ -10,13 +11,16 @@ import numpy as np
 
 from model.bench import OSDI, TONE_PIN_DBM, TONES, TRANSIENT_START, TRANSIENT_WINDOW, model_twotone_deck, \
     twotone_iip3, twotone_post
-from model.fit import ROOT, FitError, fixture_lines, run_deck
+from model.fit import ROOT, FitError, fixture_lines, read_log, run_deck
 
 RUN = ROOT / "build" / "signoff" / "sarwi.sim.model" / "spec" / "model" / "tt"
 SIM = ["signoff", "sim", "signoff/sarwi.toml", "model", "--corner", "tt", "--samples", "0"]
 LEVELS_DBM = np.arange(-50.0, -9.5, 1.0)
 SLOPE_LEVELS_DBM = (-50.0, -46.0)        # low enough that fifth-order terms stay out of the slope
 CARRIER = 2.44e9
+TONE_SIM = ["signoff", "sim", "signoff/sarwi.toml", "tone", "--corner", "tt", "--samples", "0"]
+TONE_RUN = ROOT / "build" / "signoff" / "sarwi.sim.tone"
+CHECK_LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0)    # transistor spot checks of the gain
 
 
 def single_tone_gain(folder, name, head, card, fixture, pin):
@@ -28,6 +32,31 @@ def single_tone_gain(folder, name, head, card, fixture, pin):
     except post.PostError as error:
         raise FitError(str(error)) from None
     return power - pin
+
+
+def transistor_gains(levels, workers=3):
+    """gain of the extracted LNA at tt from the tone bench, rerun at each input level"""
+    result = subprocess.run(TONE_SIM, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FitError(f"{' '.join(TONE_SIM)} failed:\n{result.stdout}{result.stderr}")
+    made = TONE_RUN / "spec" / "tone" / "tt"
+    deck = (made / "run.sp").read_text()
+    if not re.search(r"^\.param pin=-35 ", deck, re.M):
+        raise FitError(f"{made / 'run.sp'}: no .param pin=-35 line")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(TONE_RUN / "spice"))
+
+    def run(level):
+        folder = ROOT / "build" / "linearity" / "transistors" / f"pin{-level:.0f}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text((made / "cells.spice").read_text())
+        (folder / "run.sp").write_text(re.sub(r"^\.param pin=-35 ", f".param pin={level:g} ", deck, flags=re.M))
+        with open(folder / "run.log", "w") as log:
+            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                           env=environment)
+        return read_log(folder / "run.log", ["gain_db"])["gain_db"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, levels))
 
 
 def crossing(levels, values, target):
@@ -78,6 +107,7 @@ def main():
                                                    OSDI)
             fundamentals.append(fundamental)
             products.append(product)
+        checks = transistor_gains(CHECK_LEVELS_DBM)
     except FitError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
@@ -120,9 +150,19 @@ def main():
         "Input 1 dB expansion: " + (f"{expansion:.2f} dBm" if expansion is not None
                                     else f"not reached up to {LEVELS_DBM[-1]:.0f} dBm"),
     ]
-    if compression is None:
-        lines.append("The cubic term is positive at this bias (M1 in moderate inversion), so the model's gain "
-                     "rises with power and it has no compression point.")
+    model_at = [gains[list(LEVELS_DBM).index(level)] for level in CHECK_LEVELS_DBM]
+    check_compression = crossing(CHECK_LEVELS_DBM, checks, small_signal - 1)
+    lines += [
+        "",
+        f"Transistors (extracted core, tone bench at tt, {shlex.join(TONE_SIM)} rerun at each level), "
+        "gain against the model:",
+        f"{'Pin (dBm)':>10} {'Transistors (dB)':>17} {'Model (dB)':>11} {'Model less transistors (dB)':>28}",
+    ]
+    for level, transistor, model in zip(CHECK_LEVELS_DBM, checks, model_at):
+        lines.append(f"{level:10.1f} {transistor:17.3f} {model:11.3f} {model - transistor:28.3f}")
+    lines.append("Input P1dB of the transistors, interpolated between these levels against the model's small-signal "
+                 "gain: " + (f"{check_compression:.2f} dBm" if check_compression is not None
+                             else f"not reached up to {CHECK_LEVELS_DBM[-1]:.0f} dBm"))
     record = ROOT / arguments.record
     record.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -132,13 +172,17 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=80)
-    axes.plot(LEVELS_DBM, fundamentals, "o-", markersize=3, label="fundamental")
-    axes.plot(LEVELS_DBM, products, "s-", markersize=3, label="IM3")
+    axes.plot(LEVELS_DBM, LEVELS_DBM + gains, "o-", markersize=3, label="one tone, model")
+    axes.plot(LEVELS_DBM, fundamentals, "-", linewidth=1, label="two tones, a tone, model")
+    axes.plot(LEVELS_DBM, products, "s-", markersize=3, label="IM3, model")
+    axes.plot(CHECK_LEVELS_DBM, np.array(CHECK_LEVELS_DBM) + np.array(checks), "x", color="black",
+              label="one tone, transistors")
     axes.plot(LEVELS_DBM, LEVELS_DBM + small_signal, ":", color="gray", linewidth=1)
     axes.plot(LEVELS_DBM, products[low[0]] + 3 * (LEVELS_DBM - LEVELS_DBM[low[0]]), ":", color="gray", linewidth=1)
     axes.set_xlabel("Input power a tone (dBm)")
     axes.set_ylabel("Output power a tone (dBm)")
-    axes.set_title(f"Model, tt: IIP3 {iip3_low:.1f} dBm", fontsize=10)
+    axes.set_title(f"tt, model: IIP3 {iip3_low:.1f} dBm, input P1dB {compression:.1f} dBm"
+                   if compression is not None else f"tt, model: IIP3 {iip3_low:.1f} dBm", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

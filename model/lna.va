@@ -21,8 +21,12 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
 
     // TRANSCONDUCTANCE
     parameter real g1 = 10e-3 from (0:inf);
+    parameter real g2 = 0 from (-inf:inf);
     parameter real g3 = 0 from (-inf:inf);
     parameter real fp = 1e12 from (0:inf);              // pole of the drain current
+    parameter real imax = 0.7e-3 from (0:inf);          // bias current
+    parameter real vlim = 0.2 from (0:inf);             // controlling swing where the polynomial stops
+    parameter real vknee = 0.13 from (0:inf);           // drain knee, current as tanh(V(D) / vknee)
     parameter real gnd = 10e-3 from [0:inf);            // noise conductance of the drain current
     parameter real cgd = 0 from [0:inf);                // drain to gate, the reverse transfer
 
@@ -45,7 +49,8 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
     // The gate has no DC path but this leak, which holds the node for the operating point.
     parameter real rleak = 1e9 from (0:inf);
 
-    real kt4, vc, vnl;
+    real kt4, vc, vnl, idrain, ratio, vdrain, headroom;
+    real swing;
 
     branch (RFIN, LG) lg_branch;
     branch (S, LS) ls_branch;
@@ -74,12 +79,28 @@ module lna_va(RFIN, RFOUT, VDD, VSS);
         I(LS, VSS) <+ white_noise(kt4 / rls, "ls");
 
         // TRANSCONDUCTANCE
-        // P holds the controlling voltage with its cubic term, through the drain current's pole.
+        // P holds the controlling voltage with its square and cubic terms, through the drain current's pole.
+        // The fitted terms hold for small swings only. Past vlim the positive cubic term would raise
+        // gm without bound and the model would oscillate, so the swing is bounded through an eighth-order knee.
         vc = V(GI, S);
-        vnl = vc + (g3 / g1) * vc * vc * vc;
+        swing = vc / vlim;
+        vc = vc / pow(1 + swing * swing * swing * swing * swing * swing * swing * swing, 0.125);
+        vnl = vc + (g2 / g1) * vc * vc + (g3 / g1) * vc * vc * vc;
         I(P, VSS) <+ V(P, VSS) - vnl;
         I(P, VSS) <+ ddt(V(P, VSS)) / (2 * `M_PI * fp);
-        I(D, S) <+ g1 * V(P, VSS);
+
+        // LARGE-SIGNAL LIMITS
+        // The drain current cannot fall below zero, so the signal current stops at the bias current
+        // on its falling side, through a knee of eighth order that leaves the fitted terms as they are.
+        // On its rising side the drain swings down into the knee where M2 and M1 leave saturation.
+        idrain = g1 * V(P, VSS);
+        ratio = idrain / imax;
+        if (idrain < 0)
+            idrain = idrain / pow(1 + ratio * ratio * ratio * ratio * ratio * ratio * ratio * ratio, 0.125);
+        // A drain below ground stops the current; the soft floor keeps the knee smooth there.
+        vdrain = 0.1 * vknee * ln(1 + exp(V(D, VSS) / (0.1 * vknee)));
+        headroom = tanh(vdrain / vknee);
+        I(D, S) <+ (imax + idrain) * headroom - imax;
         I(D, S) <+ white_noise(kt4 * gnd, "drain");
 
         // REVERSE TRANSFER

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model.fit import FREQUENCY, OMEGA, FitError, TopLevel, fit, fit_pole, read_log, read_sweep, run_deck
+from model.fit import FREQUENCY, OMEGA, FitError, TopLevel, fit, fit_knee, fit_pole, read_log, read_sweep, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -15,10 +15,11 @@ OSDI = ROOT / "build" / "model" / "lna.osdi"
 
 # The behavioural core and match in tests/cases/model, with the inductors and pads of the top level
 EXPECTED = {
-    "rg": 8.0, "cgs": 400e-15, "g1": 11e-3, "fp": 5e9, "g3": 11e-3 * 10, "cgd": 3e-15,
+    "rg": 8.0, "cgs": 400e-15, "g1": 11e-3, "fp": 5e9, "g2": 11e-3 * 5, "g3": 11e-3 * 10, "cgd": 3e-15,
     "gout": 50e-6, "cout": 100e-15, "gnd": 6e-3, "rbank": 2.0, "cbank": 30e-12,
     "rd1": 0.05, "cd1": 280e-15, "rsil": 11.0, "cd2": 270e-15, "cpad_in": 150e-15, "cpad_out": 150e-15,
-    "lg": 10.35e-9, "ls": 1.1e-9, "ld": 11.6e-9,
+    "lg": 10.35e-9, "ls": 1.1e-9, "ld": 11.6e-9, "vknee": 0.13,
+    "imax": 0.687e-3,  # 0.7 mA of the bias source less 13 uA of GDRAIN at the 1.2 mV offset
     "rlg": OMEGA * 10.35e-9 / 10, "rls": OMEGA * 1.1e-9 / 10, "rld": OMEGA * 11.6e-9 / 10,
 }
 
@@ -50,7 +51,9 @@ def test_known_core_gives_back_its_parameters(tmp_path):
     parameters, checks = fit_case(tmp_path)
     for name, value in EXPECTED.items():
         assert parameters[name] == pytest.approx(value, rel=0.02), name
-    assert checks["g3_over_g1"] == pytest.approx(10, rel=0.01)
+    # Ls's resistance lifts the behavioural source 1.2 mV over the gate, where the square term takes 1% off g1.
+    assert checks["g2_over_g1"] == pytest.approx(5, rel=0.02)
+    assert checks["g3_over_g1"] == pytest.approx(10, rel=0.02)
 
 
 def test_doubled_transconductance_shows_in_the_fit(tmp_path):
@@ -193,3 +196,21 @@ def test_bench_without_environment_fails(tmp_path):
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert result.stdout == ""
+
+
+# HEADROOM KNEE
+
+def test_knee_known_answer():
+    drain_v = [0.005 * step for step in range(239)]
+    for knee, modulation in ((0.13, 0.0), (0.2, 0.08)):
+        drain = [7e-4 * math.tanh(v / knee) * (1 + modulation * (v - drain_v[-1])) for v in drain_v]
+        assert fit_knee(drain_v, drain, drain_v[-1]) == pytest.approx(knee, rel=0.01)
+
+
+def test_knee_outside_sweep_fails():
+    drain_v = [0.1 + 0.005 * step for step in range(219)]
+    flat = [7e-4] * len(drain_v)
+    with pytest.raises(FitError, match="does not cross"):
+        fit_knee(drain_v, flat, drain_v[-1])
+    with pytest.raises(FitError, match="does not rise"):
+        fit_knee(drain_v[::-1], flat, drain_v[0])

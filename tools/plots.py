@@ -311,6 +311,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "plots")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
     parser.add_argument("--reuse", action="store_true", help="plot the runs already in --out")
+    parser.add_argument("--record", type=Path, default=ROOT / "records" / "curves.txt")
     arguments = parser.parse_args()
 
     store = arguments.out.resolve()
@@ -368,9 +369,10 @@ def main():
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    text = "\n".join(lines)
+    text = "\n".join(["Written by make plots (python3 tools/plots.py) from the extracted core.", ""] + lines)
     print(text)
     (store / "record.txt").write_text(text + "\n")
+    arguments.record.write_text(text + "\n")
     return 0
 
 

@@ -1,23 +1,26 @@
 * Behavioural lna_core and output_match with known parameters
 
-* The drain current is g1 (u + k3 u^3) through a single pole at fp, with u across CGS.
+* The drain current is g1 (u + k2 u^2 + k3 u^3) through a single pole at fp, with u across CGS.
 .subckt lna_core G S D VDD VSS IREF
-.param rg=8 cgs=400f g1=11m k3=10 fp=5g cgd=3f gout=50u cout=100f gnd=6m
+.param rg=8 cgs=400f g1=11m k2=5 k3=10 fp=5g cgd=3f gout=50u cout=100f gnd=6m
 RREF IREF VSS 5k noisy=0
 RGB GB VSS 1k noisy=0
 RCHOKE GB G 1meg noisy=0
 RG G GI {rg}
 CGS GI S {cgs}
-BNL VSS PX I=v(gi,s) + k3*v(gi,s)*v(gi,s)*v(gi,s)
+BNL VSS PX I=v(gi,s) + k2*v(gi,s)*v(gi,s) + k3*v(gi,s)*v(gi,s)*v(gi,s)
 RPX PX VSS 1 noisy=0
 CPX PX VSS {1/(2*3.14159265358979*fp)}
 GDRAIN D S PX VSS {g1}
-IBIAS D S 0.7m
+* The bias current falls as tanh(V(D) / 0.13 V) at low drain voltage.
+BBIAS D S I=0.7m*tanh(v(d)/0.13)
 RNOISE NN VSS {1/gnd}
 VNOISE NN VSS 0
 FNOISE D S VNOISE 1
 CGD G D {cgd}
-ROUT D VSS {1/gout} noisy=0
+* ROUT conducts no DC, so the drain sweep sees the knee alone.
+ROUT D RO {1/gout} noisy=0
+CRO RO VSS 1
 COUT D VSS {cout}
 RBANK VDD BANK 2 noisy=0
 CBANK BANK VSS 30p

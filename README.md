@@ -42,9 +42,11 @@ Figures from `signoff run signoff/sarwi.toml`, in which every row simulates the 
 | Bias settling after power-up | at most 30 us | 12.4 us | 18.7 us | ss_cold | |
 | Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.10 V | 1.29 V | ss_cold | |
 | S21, NF and S11 over mismatch | as above | | 11.76 dB, 2.63 dB, -22.7 dB | tt | |
-| Model against transistors, S21 | within 1 dB | not measured | | | |
+| Model against transistors, S21 (model) | within 1 dB | 0.079 dB | | tt only | |
 
-The Verilog-A model is not built yet, so model_agreement stays open in `signoff/pending`, and the sign-off ends SIGNOFF OPEN, which is not a sign-off. Only a last line of SIGNOFF PASS is signed off. Both stretch rows are met on the extracted core. `make crossings` runs the same rows at seven crossings of process, supply, temperature and passives on the extraction, and all of them hold (least S21 11.36 dB, greatest NF 3.01 dB, greatest S11 in band -16.4 dB). The design review in `doc/design_review.rst` keeps the records behind each finding, and `doc/failures.md` the failures met on the way.
+Only a last line of SIGNOFF PASS is signed off. Both stretch rows are met on the extracted core. `make crossings` runs the same rows at seven crossings of process, supply, temperature and passives on the extraction, and all of them hold (least S21 11.36 dB, greatest NF 3.01 dB, greatest S11 in band -16.4 dB). The datasheet `doc/datasheet.md` gives every row with its min, typical and max, the bias current against supply and temperature, the area, the curves, the model and the sizing, and what was not run. The design review in `doc/design_review.rst` keeps the records behind each finding, and `doc/failures.md` the failures met on the way.
+
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, are caught in sign-off. The shunt branch of the output match wired to D fails S21 (2.2 dB at ss_hot). Lg typed as 13.05 nH in place of 10.35 nH fails S11 in band (-6.7 dB at ss_cold), and moves the model's S11 in band from -23.9 to -7.7 dB at tt. A substrate tap drawn without its contact fails the own LU.b script.
 
 ## Layout
 
@@ -94,7 +96,10 @@ Records outside CI:
 - `make records` reruns what the design review cites: operating margins at the five corners, the schematic against the extraction, 100 mismatch samples, the noise budget, the benches with the operating-point search disabled, the two-tone slope and -45 dBm runs, and the CPU time of each bench. It takes about 40 minutes.
 - `make crossings` runs the rows and the operating margins at seven crossings on the extraction (`records/crossings.toml`).
 - `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH.
-- `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna` prints the gm/ID first cut.
+- `make linearity` sweeps the Verilog-A model from -50 to -10 dBm a tone and checks its gain against the transistors at five levels (`records/linearity.txt`, about 8 minutes).
+- `make plots` remakes the datasheet's curves from the extracted core at the five corners, the layout picture and the Pareto frontier (`records/curves.txt`, about 5 minutes).
+- `make search` runs the exhaustive sizing search, `make pareto` draws its NF-power frontier, and `make compare` sizes and simulates the twelve design points of Table I of "MOST Moderate-Weak Inversion Region as the Optimum Design Zone for CMOS 2.4-GHz CS-LNAs" (`records/compare.md`).
+- `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna --shipped` prints the calculation of the shipped sizes.
 
 ## Tools
 
@@ -102,6 +107,7 @@ Records outside CI:
 |---|---|
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, and the gm/ID sweeps |
+| OpenVAF | compiles the Verilog-A model (`make model`) |
 | xschem | netlists the leaf cells |
 | Magic | draws the core (`make layout`); signoff also runs it for extraction |
 | KLayout (Python module, `PYTHON_EXE`) | adds the rhigh layers to the GDS, draws its picture and runs the own layout rule script; signoff runs the kit's DRC decks in it |
@@ -109,7 +115,7 @@ Records outside CI:
 | IHP SG13G2 PDK under `PDK_ROOT` | models and xschem symbols |
 | Python 3 with numpy, scipy, pytest, matplotlib | sizing, bench post-processing, records, tests (installed by `tools/setup.sh` into a virtual environment under `build/`) |
 
-`signoff run` ends with SIGNOFF OPEN while `signoff/pending` holds rows, which is not a sign-off.
+`make test` prints `signoff/pending` at its end. While that list holds a row, `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
 
 ## Files
 
@@ -119,9 +125,10 @@ Records outside CI:
 | `spice/` | top level `lna`, the Q = 10 inductor model and the RF pad |
 | `bench/` | ngspice testbenches and their post-processing |
 | `layout/` | the core's Magic script and drawing procedures, the GDS step for rhigh and the picture script |
-| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`) and the first-cut sizing |
+| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`), the sizing calculation, the search, the frontier, the twelve-point comparison and the spiral estimates |
+| `model/` | the Verilog-A model, its parameter fit from block runs and the model testbench, and the linearity sweep |
 | `tools/` | set-up, records, the margins tool and the layout rule script |
-| `records/` | the crossings configuration, run outside CI |
+| `records/` | the crossings configuration, and the records of `make linearity`, `make plots` and `make compare` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, their own cases and the planted faults |
-| `doc/` | design review table, design failure notes and the core's layout picture |
+| `doc/` | datasheet with its curves, design review table, design failure notes and the core's layout picture |

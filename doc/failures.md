@@ -73,3 +73,24 @@ A Tcl error in the layout script left no GDS while Magic still exited 0. The mak
 
 ## K under 1 near 10 GHz on the extracted core
 The first sign-off runs on the extracted core gave K of 0.70 at ff_cold and 0.91 at ss_cold, least at 9 to 10 GHz, where S11 was -0.22 dB and S22 -0.03 dB. Both ports were almost lossless there, so the small S12 S21 product was enough. The schematic had hidden this, since the 40 ohm gate offset of one ng=35 M1 loaded the input. A stopper resistor on M2's gate did not help (K 0.62 to 0.75 with 10 to 60 ohm). An 11 ohm rsil in series with the shunt capacitor CD2 of the output match loads the output at 10 GHz and costs 0.03 dB of S21 in band. K is now at least 5.86 at every corner.
+
+## gm/ID tables of the wrong device form
+The first tables swept one device of ten 2 um fingers, while M1 has 4 um fingers and is simulated one finger at a time. At the same VGS a single 4 um finger carries 23% more current per um, and its gate capacitance is 0.91 fF/um against 0.74 fF/um. The tables are now swept on single fingers of 2 um (for M2) and 4 um (for M1) at tt and ss_hot, with the induced gate noise and its correlation added.
+
+## Sizing netlist S1 above its calculation
+Table I's point S1 (gm/ID 6 at 1.3 mA) first simulated 1.29 dB above its calculated gain, a miss. The netlist held M1 at 0.36 V of VDS while the tables are taken at 0.3 V, and the output conductance is steep in strong inversion. The comparison netlists now set M2's gate for 0.3 V at M1's drain, and a run fails if M1's VDS is more than 5 mV off. S1 is now 0.83 dB over.
+
+## MW1 of Table I could not be sized
+With Lg from 6 to 12 nH, the point gm/ID 19 at 1.3 mA had no design: 130 fingers of Cgs and Miller Cgd exceed the Ct that a 6 nH gate inductor allows, so C_ext or Ls came out negative. The inductor list of the search now starts at 1 nH. MW1 sizes with Lg 3.5 nH and agrees with ngspice (8.55 against 8.75 dB, NF 2.58 against 2.75 dB).
+
+## Inductor noise lost in the compiled model
+With each inductor written as one branch, V(branch) <+ r I + l ddt(I), and its white noise on the same branch, OpenVAF's compiled model dropped Lg's noise label and S21 moved by 0.3 dB against an equivalent SPICE netlist. Each loss is now a conductance with its noise current on an inner node, and the model then matched the netlist to six digits in gain and output noise.
+
+## Reverse transfer as a transconductance
+The reverse term written as a current g12 V(D) into the gate drove G to 0.9 V at DC through the gate's leak and the cubic term, and S21 read 22 dB. The reverse transfer is now a capacitance from drain to gate, taken out of Y11, Y21 and Y22 in the fit. The small real part of Y12 (6.7 uS) is left out.
+
+## Drain noise fitted without the source feedback
+The fit of the drain noise returned 4.8 mS on a behavioural core built with 6 mS, because the noise current into the drain short returns partly through Ls. It is now divided by |1 - Y21 Zls|^2.
+
+## Model without compression
+The first model held only g1 and g3, and g3 is positive at this bias, so its gain rose with power up to -10 dBm a tone (+2.5 dB, 6.4 dBm of output from 0.98 mW). With a limit on the falling side of the drain current alone, the unbounded cubic term drove the model into oscillation in the -20 dBm two-tone run (GI near 800 V, time step too small). The drain current now stops at zero, follows the drain's headroom knee fitted from a drain sweep of the core, and the controlling swing is bounded at 0.2 V. The model's gain then follows the transistors' tone testbench within 0.33 dB from -30 to -10 dBm (`make linearity`).
