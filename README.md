@@ -88,7 +88,7 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and the la
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`. The whole of `.ci/run` on a fresh clone took 6 min 2 s of wall time and 37 min 30 s of CPU on 8 cores, and `make typical` 7 min 9 s, since it runs each bench at tt one after another.
+`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`, which now holds no row. Both configurations end SIGNOFF PASS. The whole of `.ci/run` on a fresh clone with an empty HOME took 5 min 46 s of wall time and 35 min 41 s of CPU on 8 cores. `make typical` took 7 min 9 s before the model testbench joined it, which adds about 7 s at tt, since it runs each bench at tt one after another.
 
 `make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
@@ -115,7 +115,7 @@ Records outside CI:
 | IHP SG13G2 PDK under `PDK_ROOT` | models and xschem symbols |
 | Python 3 with numpy, scipy, pytest, matplotlib | sizing, bench post-processing, records, tests (installed by `tools/setup.sh` into a virtual environment under `build/`) |
 
-`make test` prints `signoff/pending` at its end. While that list holds a row, `signoff run` ends SIGNOFF OPEN, which is not a sign-off.
+`make test` prints `signoff/pending` at its end. Were that list to hold a row, `signoff run` would end SIGNOFF OPEN, which is not a sign-off.
 
 ## Files
 
