@@ -227,7 +227,7 @@ def deck_head(title, header, netlist, top):
     return [f"* {title}", f".include {header}", f".include {netlist}", *top.include_lines()]
 
 
-def core_fixture(top, fixture, gate_drive, drain_forced=False):
+def core_fixture(top, fixture, gate_drive, drain_v=None):
     """the core biased as in the LNA: supply feed, reference, Ls, Ld's DC drop and the wire loads"""
     nets = {top.gate: "G", top.source: "S", top.drain: "D", top.vdd: "VDD", top.vss: "0"}
     lines = list(fixture)
@@ -238,8 +238,9 @@ def core_fixture(top, fixture, gate_drive, drain_forced=False):
         lines += [shunt.line(nets) for shunt in top.shunts(net)]
 
     # Ld carries the drain current through its loss, and 1 mH keeps its reactance and noise out.
-    if drain_forced:
-        lines.append("VDF DFEED2 0 dc {vdd}")
+    # A given drain voltage replaces Ld with a source.
+    if drain_v is not None:
+        lines.append(f"VDF DFEED2 0 dc {drain_v:.9g}")
     else:
         lines.append(top.ld.line({top.vdd: "VDD", top.drain: "DFEED"}))
         lines.append("LFEED DFEED DFEED2 1m")
@@ -318,8 +319,7 @@ def sweep_deck(header, netlist, top, fixture, gate_v):
 def knee_deck(header, netlist, top, fixture, gate_v, drain_v):
     lines = deck_head("lna_core drain current against its drain voltage, gate held at the LNA's bias",
                       header, netlist, top)
-    lines += core_fixture(top, fixture, [f"VGF G 0 dc {gate_v:.9g}"], drain_forced=True)
-    lines[lines.index("VDF DFEED2 0 dc {vdd}")] = f"VDF DFEED2 0 dc {drain_v:.9g}"
+    lines += core_fixture(top, fixture, [f"VGF G 0 dc {gate_v:.9g}"], drain_v=drain_v)
 
     # The sweep ends on the bias point itself.
     start = drain_v - math.floor((drain_v - KNEE_START_V) / KNEE_STEP_V) * KNEE_STEP_V

@@ -574,13 +574,10 @@ def devices(corner, gm_id, drain_current):
     return transistor(corner.amplifier, fingers, drain_current), transistor(corner.cascode, fingers, drain_current)
 
 
-def synthesize(corner, gm_id, drain_current, gate_inductance, drain_inductances=(DRAIN_INDUCTANCE,)):
-    # Section III's procedure: seed, solve Zin = Rs for Ls and C_ext, match the output
-    # with the largest Ld that allows it, and solve the input once more with that output
+def seeded_design(corner, gm_id, drain_current, gate_inductance):
+    # devices at the point, with Ls and C_ext from the closed forms
     amplifier, cascode = devices(corner, gm_id, drain_current)
     start = seed(amplifier, gate_inductance)
-    if start["external_capacitance"] <= 0:
-        raise Infeasible(f"the closed form needs C_ext = {start['external_capacitance'] * 1e15:.0f} fF")
     design = Design(
         amplifier=amplifier,
         cascode=cascode,
@@ -589,6 +586,15 @@ def synthesize(corner, gm_id, drain_current, gate_inductance, drain_inductances=
         source_inductance=start["source_inductance"],
         temperature=corner.temperature,
     )
+    return design, start
+
+
+def synthesize(corner, gm_id, drain_current, gate_inductance, drain_inductances=(DRAIN_INDUCTANCE,)):
+    # Section III's procedure: seed, solve Zin = Rs for Ls and C_ext, match the output
+    # with the largest Ld that allows it, and solve the input once more with that output
+    design, start = seeded_design(corner, gm_id, drain_current, gate_inductance)
+    if start["external_capacitance"] <= 0:
+        raise Infeasible(f"the closed form needs C_ext = {start['external_capacitance'] * 1e15:.0f} fF")
     design = match(design)
     reasons = []
     for inductance in sorted(drain_inductances, reverse=True):
@@ -633,21 +639,12 @@ class FirstCut:
 
 def first_cut(corner, gm_id=16.0, drain_current=0.7e-3, gate_inductance=9.5e-9,
               unknowns=("source_inductance", "external_capacitance")):
-    amplifier, cascode = devices(corner, gm_id, drain_current)
-    start = seed(amplifier, gate_inductance)
-    design = Design(
-        amplifier=amplifier,
-        cascode=cascode,
-        external_capacitance=start["external_capacitance"],
-        gate_inductance=gate_inductance,
-        source_inductance=start["source_inductance"],
-        temperature=corner.temperature,
-    )
+    design, start = seeded_design(corner, gm_id, drain_current, gate_inductance)
     design = match_output(match(design, unknowns))
     design = match(design, unknowns)
     return FirstCut(
         design=design,
-        total_capacitance=amplifier.gate_source_capacitance + design.external_capacitance,
+        total_capacitance=design.amplifier.gate_source_capacitance + design.external_capacitance,
         seed=start,
     )
 

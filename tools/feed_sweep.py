@@ -43,13 +43,9 @@ class SweepError(Exception):
 
 def read_figures(path, names):
     try:
-        found = figures.read_figures(path)
+        return figures.read_named(path, names)
     except figures.FigureError as error:
         raise SweepError(str(error)) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SweepError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in names}
 
 
 def read_impedance(path):

@@ -40,6 +40,14 @@ def read_figures(path):
     return figures
 
 
+def read_named(path, names):
+    found = read_figures(path)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def margins(operating, saturation):
     """VDS from the nets of one run less VDSAT of the same device from a schematic run, in mV."""
     result = {}

@@ -112,13 +112,9 @@ def read_curve(path):
 
 def read_figures(path, names):
     try:
-        found = figures.read_figures(path)
+        return figures.read_named(path, names)
     except figures.FigureError as error:
         raise PlotError(str(error)) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in names}
 
 
 CONDITION_LINES = {
