@@ -12,6 +12,7 @@ import numpy as np
 from model.bench import OSDI, TONE_PIN_DBM, TONES, TRANSIENT_START, TRANSIENT_WINDOW, model_twotone_deck, \
     twotone_iip3, twotone_post
 from model.fit import ROOT, FitError, fixture_lines, read_log, run_deck
+from tools.rerun import RerunError, rerun
 
 RUN = ROOT / "build" / "signoff" / "sarwi.sim.model" / "spec" / "model" / "tt"
 SIM = ["signoff", "sim", "signoff/sarwi.toml", "model", "--corner", "tt", "--samples", "0"]
@@ -39,21 +40,16 @@ def transistor_gains(levels, workers=3):
     result = subprocess.run(TONE_SIM, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise FitError(f"{' '.join(TONE_SIM)} failed:\n{result.stdout}{result.stderr}")
-    made = TONE_RUN / "spec" / "tone" / "tt"
-    deck = (made / "run.sp").read_text()
-    if not re.search(r"^\.param pin=-35 ", deck, re.M):
-        raise FitError(f"{made / 'run.sp'}: no .param pin=-35 line")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(TONE_RUN / "spice"))
 
     def run(level):
         folder = ROOT / "build" / "linearity" / "transistors" / f"pin{-level:.0f}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text((made / "cells.spice").read_text())
-        (folder / "run.sp").write_text(re.sub(r"^\.param pin=-35 ", f".param pin={level:g} ", deck, flags=re.M))
-        with open(folder / "run.log", "w") as log:
-            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                           env=environment)
-        return read_log(folder / "run.log", ["gain_db"])["gain_db"]
+        try:
+            done = rerun(TONE_RUN, "tone", folder, [(r"^\.param pin=-35 ", f".param pin={level:g} ")])
+        except RerunError as error:
+            raise FitError(str(error)) from None
+        if done.status != 0:
+            raise FitError(f"{done.folder / 'run.log'}: ngspice exited with {done.status}")
+        return read_log(done.folder / "run.log", ["gain_db"])["gain_db"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run, levels))
@@ -92,7 +88,7 @@ def main():
                 if re.match(r"\.(temp|param vdd)\b", line)]
         if len(head) != 2:
             raise FitError(f"{header_path}: no .temp and .param vdd lines")
-        fixture = fixture_lines(ROOT / "bench" / "fixture.spice")
+        fixture = fixture_lines(ROOT / "bench" / "feed.spice")
         if not OSDI.is_file():
             raise FitError(f"{OSDI}: missing (make model)")
 

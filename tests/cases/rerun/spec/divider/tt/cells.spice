@@ -1,0 +1,3 @@
+.subckt bottom mid
+R2 mid 0 3k
+.ends bottom
