@@ -159,7 +159,7 @@ def main():
     try:
         folder, header, netlist, temperature = environment()
         top_path = ROOT / "spice" / "lna.spice"
-        fixture = fixture_lines(ROOT / "bench" / "fixture.spice")
+        fixture = fixture_lines(ROOT / "bench" / "feed.spice")
 
         # block runs and the fit
         parameters, checks = fit(folder, header, netlist, top_path, temperature=temperature)

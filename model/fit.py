@@ -203,7 +203,7 @@ class TopLevel:
 
 
 def fixture_lines(path):
-    """the supply feed and reference of the bench fixture, without its LNA"""
+    """the supply feed and reference of the benches"""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: missing")
@@ -519,7 +519,7 @@ def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
 
 
 def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
-        fixture_path=ROOT / "bench" / "fixture.spice", temperature=27.0):
+        fixture_path=ROOT / "bench" / "feed.spice", temperature=27.0):
     """every model parameter from block runs of lna_core, output_match and the top level's parts"""
     folder = Path(folder)
     top = TopLevel(top_path)

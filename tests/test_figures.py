@@ -9,8 +9,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import figures  # noqa: E402
 
-OPERATING = {net: 200.0 for net in figures.DEVICES.values()}
-SATURATION = {f"vdsat_{device}_mv": 150.0 for device in figures.DEVICES}
+DEVICES = ("m1", "m2", "mb", "mr", "mn", "mnc", "mc")
+OPERATING = dict({f"vds_{device}_mv": 200.0 for device in DEVICES}, vsd_mp1_mv=200.0, vsd_mp2_mv=200.0)
+SATURATION = {f"{figure}_{device}_mv": 150.0 for figure in ("vdsat", "margin") for device in DEVICES + ("mp1", "mp2")}
 
 
 def write(folder, name, lines):
@@ -29,6 +30,17 @@ def test_margin_is_vds_less_vdsat():
     assert result["m1"] == pytest.approx(50.0)
 
 
+def test_device_without_margin_is_left_out():
+    operating = dict(OPERATING, vds_mt_mv=30.0)
+    saturation = dict(SATURATION, vdsat_mt_mv=150.0, vds_mt_mv=30.0)
+    assert "mt" not in figures.margins(operating, saturation)
+
+
+def test_saturation_run_without_margins_fails():
+    with pytest.raises(figures.FigureError, match="no margin"):
+        figures.margins(OPERATING, {"vdsat_m1_mv": 150.0})
+
+
 def test_worst_margin_in_both_orders():
     assert figures.worst({"m1": 80.0, "mp2": 45.0}) == ("mp2", 45.0)
     assert figures.worst({"mp2": 45.0, "m1": 80.0}) == ("mp2", 45.0)
@@ -40,6 +52,10 @@ def test_missing_figure_fails():
     del operating["vds_mr_mv"]
     with pytest.raises(figures.FigureError, match="vds_mr_mv"):
         figures.margins(operating, SATURATION)
+    saturation = dict(SATURATION)
+    del saturation["vdsat_mc_mv"]
+    with pytest.raises(figures.FigureError, match="vdsat_mc_mv"):
+        figures.margins(OPERATING, saturation)
 
 
 def test_reads_ngspice_lines(tmp_path):

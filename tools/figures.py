@@ -8,13 +8,6 @@ from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
-# Each device's drain-source voltage on the net side, against its VDSAT in the saturation bench
-DEVICES = {
-    "m1": "vds_m1_mv", "m2": "vds_m2_mv", "mb": "vds_mb_mv", "mr": "vds_mr_mv", "mn": "vds_mn_mv",
-    "mnc": "vds_mnc_mv", "mc": "vds_mc_mv", "mp1": "vsd_mp1_mv", "mp2": "vsd_mp2_mv",
-}
-
-
 class FigureError(Exception):
     pass
 
@@ -49,13 +42,20 @@ def read_named(path, names):
 
 
 def margins(operating, saturation):
-    """VDS from the nets of one run less VDSAT of the same device from a schematic run, in mV."""
+    """VDS from the nets of one run less VDSAT of the same device from a schematic run, in mV,
+    for every device that the saturation run gives a margin"""
+    devices = [name[len("margin_"):-len("_mv")] for name in saturation
+               if name.startswith("margin_") and name.endswith("_mv")]
+    if not devices:
+        raise FigureError("no margin_*_mv in the saturation run")
     result = {}
-    for device, net_figure in DEVICES.items():
-        for needed, figures in ((net_figure, operating), (f"vdsat_{device}_mv", saturation)):
-            if needed not in figures:
-                raise FigureError(f"no {needed}")
-        result[device] = operating[net_figure] - saturation[f"vdsat_{device}_mv"]
+    for device in devices:
+        nets = [figure for figure in (f"vds_{device}_mv", f"vsd_{device}_mv") if figure in operating]
+        if not nets:
+            raise FigureError(f"no vds_{device}_mv or vsd_{device}_mv")
+        if f"vdsat_{device}_mv" not in saturation:
+            raise FigureError(f"no vdsat_{device}_mv")
+        result[device] = operating[nets[0]] - saturation[f"vdsat_{device}_mv"]
     return result
 
 
