@@ -1,12 +1,16 @@
 import os
-import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from netlist_forms import number, parse_netlist  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
@@ -55,40 +59,6 @@ DEVICES = {
 
 # parallel copies in the supply bank
 MULTIPLIERS = {"XCBANK": 1, "XRDAMP": 10, "XCDAMP": 8}
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def parse_netlist(text):
-    ports = None
-    devices = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*") or line in (".ends", ".end"):
-            continue
-        fields = line.split()
-        if fields[0] == ".subckt":
-            ports = fields[2:]
-        elif fields[0].upper().startswith("X"):
-            nodes = [field for field in fields[1:] if "=" not in field]
-            parameters = {}
-            for field in fields[1:]:
-                if "=" in field:
-                    key, value = field.split("=", 1)
-                    parameters[key.lower()] = number(value)
-            devices[fields[0]] = (nodes[:-1], nodes[-1], parameters)
-        else:
-            raise ValueError(f"unparsed netlist line: {line!r}")
-    if ports is None:
-        raise ValueError("no .subckt line")
-    return ports, devices
 
 
 def netlist_command(cell, output):
