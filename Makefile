@@ -4,7 +4,7 @@ export PDK_ROOT
 # Python from the virtual environment that tools/setup.sh makes
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-CELLS := lna_core output_match
+CELLS := lna_core lna_core_diff output_match
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -16,7 +16,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean
 
-all: netlists layout model
+all: netlists layout model build/sizing/tables/done
 
 # LEAF CELLS
 # xschem comments out the top cell's .subckt lines, so they are restored for plain ngspice.

@@ -16,8 +16,14 @@ RCFILE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
 PORTS = {
     "lna_core": ["G", "S", "D", "VDD", "VSS", "IREF"],
+    "lna_core_diff": ["GP", "GN", "SP", "SN", "DP", "DN", "VDD", "VSS", "IREF"],
     "output_match": ["D", "RFOUT", "VSS"],
 }
+
+def repeated(name, count, nodes, width):
+    """single fingers as xschem writes an instance array, XNAME[count-1] ... XNAME[0]"""
+    return {f"{name}[{index}]": (nodes, "sg13_lv_nmos", width, "0.13u", 1) for index in range(count)}
+
 
 # name: nodes, model, w, l, ng
 DEVICES = {
@@ -50,6 +56,46 @@ DEVICES = {
         "XRDAMP": ("VDD DAMP VSS", "rhigh", "50u", "1u", None),
         "XCDAMP": ("DAMP VSS", "cap_cmim", "50u", "50u", None),
     },
+    "lna_core_diff": {
+        **repeated("XM1P", 35, "XP GP SP VSS", "4u"),
+        **repeated("XM1N", 35, "XN GN SN VSS", "4u"),
+        **repeated("XM2P", 35, "DP CASC XP VSS", "2u"),
+        **repeated("XM2N", 35, "DN CASC XN VSS", "2u"),
+        **repeated("XMB", 5, "BD GB VSS VSS", "4u"),
+        **repeated("XMR", 7, "IREF VC BD VSS", "2u"),
+        "XCEXTP": ("GP SP", "cap_cmim", "10u", "10u", None),
+        "XCEXTN": ("GN SN", "cap_cmim", "10u", "10u", None),
+        "XRSHIFT": ("IREF GB VSS", "rhigh", "0.5u", "9u", None),
+        "XMS": ("GB GB VSS VSS", "sg13_lv_nmos", "1u", "0.13u", 1),
+        "XMCL": ("VSS VC IREF VDD", "sg13_lv_pmos", "4u", "0.13u", 1),
+        "XRCHOKEP": ("GB GP VSS", "rhigh", "0.5u", "6.2u", None),
+        "XRCHOKEN": ("GB GN VSS", "rhigh", "0.5u", "6.2u", None),
+        "XCREF": ("GB VSS", "cap_cmim", "30u", "30u", None),
+        "XMN": ("NC GB VSS VSS", "sg13_lv_nmos", "2u", "0.13u", 1),
+        "XMNC": ("PG VC NC VSS", "sg13_lv_nmos", "1.4u", "0.13u", 1),
+        "XMP1": ("PG PG VDD VDD", "sg13_lv_pmos", "48u", "0.5u", 4),
+        "XMP2": ("ST PG VDD VDD", "sg13_lv_pmos", "48u", "0.5u", 4),
+        "XMSU": ("VDD IREF ST VSS", "sg13_lv_nmos", "1u", "1u", 1),
+        "XMC": ("ST ST SC VSS", "sg13_lv_nmos", "0.3u", "0.13u", 1),
+        "XRSTACK": ("SC MT VSS", "rhigh", "0.5u", "4u", None),
+        "XMT": ("MT GB VSS VSS", "sg13_lv_nmos", "4u", "0.13u", 1),
+        "XRFILT": ("ST VC VSS", "rhigh", "0.5u", "20u", None),
+        "XCVC": ("VC VSS", "cap_cmim", "30u", "30u", None),
+        "XRCASC": ("VC CASC VSS", "rhigh", "0.5u", "5u", None),
+        "XCCASC": ("CASC VSS", "cap_cmim", "30u", "30u", None),
+        "XTIE1": ("VSS VSS", "ptap1", "1u", "1u", None),
+        "XTIE2": ("VSS VSS", "ptap1", "1u", "1u", None),
+        "XTIE3": ("VSS VSS", "ptap1", "1u", "1u", None),
+        "XCBANK": ("VDD VSS", "cap_cmim", "50u", "50u", None),
+        "XRDAMP": ("VDD DAMP VSS", "rhigh", "50u", "1u", None),
+        "XCDAMP": ("DAMP VSS", "cap_cmim", "50u", "50u", None),
+        **{f"XCW{name}{half}": (f"{a}{half} {b if b in ('VSS', 'CASC') else b + half}", "cparasitic", None, None, None)
+           for half in "PN"
+           for name, a, b in (("GS", "G", "S"), ("G", "G", "VSS"), ("GX", "G", "X"), ("SX", "S", "X"),
+                              ("S", "S", "VSS"), ("DX", "D", "X"), ("D", "D", "VSS"), ("DC", "D", "CASC"),
+                              ("X", "X", "VSS"))},
+        "XCWCASC": ("CASC VSS", "cparasitic", None, None, None),
+    },
     "output_match": {
         "XCD1": ("D RFOUT", "cap_cmim", "13.7u", "13.7u", None),
         "XCD2": ("SHUNT VSS", "cap_cmim", "13.3u", "13.3u", None),
@@ -58,7 +104,10 @@ DEVICES = {
 }
 
 # parallel copies in the supply bank
-MULTIPLIERS = {"XCBANK": 1, "XRDAMP": 10, "XCDAMP": 8}
+MULTIPLIERS = {
+    "lna_core": {"XCBANK": 1, "XRDAMP": 10, "XCDAMP": 8},
+    "lna_core_diff": {"XCBANK": 1, "XRDAMP": 5, "XCDAMP": 4},
+}
 
 
 def netlist_command(cell, output):
@@ -129,14 +178,28 @@ def test_device_matches_reference(netlists, cell, name):
         assert parameters["l"] == pytest.approx(number(length), rel=1e-9)
     if fingers is not None:
         assert parameters["ng"] == fingers
-    if name in MULTIPLIERS:
-        assert parameters["m"] == MULTIPLIERS[name]
+    if name in MULTIPLIERS.get(cell, {}):
+        assert parameters["m"] == MULTIPLIERS[cell][name]
 
 
 @pytest.mark.parametrize("name", ["XM1", "XM2"])
 def test_rf_mode(netlists, name):
     _, devices = netlists["lna_core"]
     assert devices[name][2].get("rfmode") == 1
+
+
+# The differential core is drawn in the form that is extracted: single fingers with the kit's
+# extrinsic estimate off, RF mode only on the signal devices.
+@pytest.mark.parametrize("prefix, rfmode", [("XM1P", 1), ("XM1N", 1), ("XM2P", 1), ("XM2N", 1), ("XMB", 0),
+                                            ("XMR", 0)])
+def test_repeated_fingers_as_extracted(netlists, prefix, rfmode):
+    _, devices = netlists["lna_core_diff"]
+    fingers = [parameters for name, (_, _, parameters) in devices.items() if name.startswith(prefix + "[")]
+    assert fingers
+    for parameters in fingers:
+        assert parameters.get("rfmode") == rfmode
+        assert parameters.get("pre_layout") == 0
+        assert parameters.get("m") == 1
 
 
 # FAILURES
@@ -163,3 +226,12 @@ def test_number_suffixes():
     assert number("30e-6") == pytest.approx(30e-6, rel=1e-12)
     assert number("10f") == pytest.approx(1e-14, rel=1e-12)
     assert number("2meg") == pytest.approx(2e6, rel=1e-12)
+
+
+def test_halves_carry_equal_wire_loads(netlists):
+    _, devices = netlists["lna_core_diff"]
+    loads = {name: parameters["c"] for name, (_, model, parameters) in devices.items() if model == "cparasitic"}
+    halves = {half: {name[:-1]: value for name, value in loads.items() if name.endswith(half) and name != "XCWCASC"}
+              for half in "PN"}
+    assert halves["P"] == halves["N"]
+    assert sum(halves["P"].values()) == pytest.approx(80e-15, rel=1e-9)
