@@ -1,13 +1,13 @@
 * Power-up orders of the start-up benches
 
-* Each order is a pair of ramps. The supply's points are s*vdd + d at ts, the reference's r at tr.
+* Each order is a pair of ramps. The supply's points are s*vdd + d at ts, the reference's r*iref at tr.
 .param s0=0 s1=0 s2=1 s3=1 s4=1 d2=0 d3=0 ts1=0.5u ts2=1u ts3=2u ts4=3u
-.param r0=0 r1=0 r2=105u tr1=2u tr2=3u
+.param r0=0 r1=0 r2=1 tr1=2u tr2=3u iref=105u
 VSUPPLY VSUPPLY 0 pwl(0 {s0*vdd} {ts1} {s1*vdd} {ts2} {s2*vdd+d2} {ts3} {s3*vdd+d3} {ts4} {s4*vdd})
 .param lfeed=1n
 RSUPPLY VSUPPLY VFEED 0.5
 LSUPPLY VFEED VDD {lfeed}
-IREF VDD IREF pwl(0 {r0} {tr1} {r1} {tr2} {r2})
+IREF VDD IREF pwl(0 {r0*iref} {tr1} {r1*iref} {tr2} {r2*iref})
 RIREF VDD IREF 10meg
 
 * The deck names the gates behind the chokes in the variable gates.
@@ -22,7 +22,7 @@ foreach case 1 2 3 4
   let stop = 60e-6
   let ramp_end = 3e-6
   if $case = 2
-    alterparam r1=105u
+    alterparam r1=1
     alterparam tr1=1u
     alterparam tr2=2u
     alterparam ts1=20u
@@ -47,8 +47,8 @@ foreach case 1 2 3 4
 
   * a dip to 0.9 V for 10 us, from the biased state
   if $case = 4
-    alterparam r0=105u
-    alterparam r1=105u
+    alterparam r0=1
+    alterparam r1=1
     alterparam tr1=1u
     alterparam tr2=2u
     alterparam s0=1

@@ -119,6 +119,15 @@ def test_single_form_matches_the_pair(tmp_path):
     assert single["gain_2tone_db"] == pair["gain_2tone_db"]
 
 
+def test_differential_load_halves_the_power_and_keeps_iip3(tmp_path):
+    # the same output voltage across 100 ohm, as sarwi_diff's post reads v(RFOUTP, RFOUTN)
+    write_runs(tmp_path)
+    single = figures(run_post(tmp_path, pair=False), SINGLE)
+    loaded = figures(run_post(tmp_path, "--load", "100", pair=False), SINGLE)
+    assert loaded["gain_2tone_db"] == pytest.approx(single["gain_2tone_db"] - 10 * math.log10(2), abs=1e-3)
+    assert loaded["iip3_dbm"] == pytest.approx(single["iip3_dbm"], abs=1e-3)
+
+
 # KNOWN SLOPES OFF THE CUBE
 @pytest.mark.parametrize("order", [2.5, 3.5])
 def test_power_law_slope(tmp_path, order):

@@ -54,7 +54,7 @@ if choke_p < 1e-4 and choke_n < 1e-4
     end
     let index = index + 1
   end
-  let sdd11_centre_ghz = frequency[least]/1e9
+  let sdd11_centre_ghz = real(frequency[least])/1e9
   print sdd11_centre_ghz
 
   * GAIN, ISOLATION AND BALANCE AT THE CARRIER

@@ -14,5 +14,6 @@ RLOADN RFOUTN 0 50
 set gates = ( xdut.gp xdut.gn )
 .endc
 .include ../startup_orders.spice
+.param iref=103u
 
 .end

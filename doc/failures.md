@@ -94,3 +94,15 @@ The fit of the drain noise returned 4.8 mS on a behavioural core built with 6 mS
 
 ## Model without compression
 The first model held only g1 and g3, and g3 is positive at this bias, so its gain rose with power up to -10 dBm a tone (+2.5 dB, 6.4 dBm of output from 0.98 mW). With a limit on the falling side of the drain current alone, the unbounded cubic term drove the model into oscillation in the -20 dBm two-tone run (GI near 800 V, time step too small). The drain current now stops at zero, follows the drain's headroom knee fitted from a drain sweep of the core, and the controlling swing is bounded at 0.2 V. The model's gain then follows the transistors' tone testbench within 0.33 dB from -30 to -10 dBm (`make linearity`).
+
+## sarwi_diff: match centred above the band on the differential schematic
+With sarwi's 10.35 nH gate inductors, the first differential schematic had its least Sdd11 at 2.46 GHz at tt, 2.54 GHz at ss_hot_bcs and 2.39 GHz at ss_cold, and Sdd11 in band reached -13.3 dB at ss_hot_bcs (sp bench at the five corners). The repeated fingers with estimated wire loads carry a little less capacitance than sarwi's extraction, on which 10.35 nH was centred. The gate inductors are now 10.65 nH, which balances the two extreme corners (Sdd11 in band -15.7 dB at ss_cold and -15.3 dB at ss_hot_bcs) and puts the centre at tt near 2.43 GHz.
+
+## sarwi_diff: device probes cannot name a repeated finger
+The fingers of an xschem instance array are named like xm1p[0], and ngspice reads the brackets of an @ probe as a vector index ("no such device or model name"). The saturation bench of sarwi_diff therefore lists each device's parameters with show, one device a block behind a marker line, and a post (bench/saturation_post.py) turns the blocks into VDSAT and margin figures.
+
+## sarwi_diff: an undamped small bank amplified the common mode
+The differential currents cancel at Ld's centre tap, so the first trial dropped the damped part of the VDD bank and kept CBANK alone (3.8 pF). The common mode then met the supply feed's resonance in band: Scc21 reached +10.7 dB and K of the common mode fell to 2.8 at ss_hot_bcs with a 1 to 2 nH feed, while Sdd21 did not move (sp bench with the feed swept). Four damped MIMs behind a five-strip RDAMP (about 5 ohm, scaled with the bank) bring the bank to 18.8 pF, about half of sarwi's, and keep Scc21 at or under -0.8 dB and K of the common mode at or above 18 for feeds from 0.3 to 2 nH at every corner checked.
+
+## sarwi_diff: transients four times slower than sarwi's
+The tone bench took 7.5 minutes of CPU at tt and the two-tone bench 16 minutes, against 108 s and 234 s for sarwi's extracted core. The 140 single RF fingers with their gate networks double the matrix, and every step of 1 ps costs about 15 ms (a 3 ns run: 3028 steps, 6687 iterations, half the time in device evaluation). The tone bench now takes steps of up to 4 ps, which gave the gain within 0.001 dB of a 1 ps step in a quarter of the time. The two-tone bench keeps its reltol of 1e-5 and takes steps of up to 2 ps, which gave IIP3 within 0.01 dB of a 1 ps step (-6.391 against -6.384 dBm at tt) with half the time points. A first sign-off run beside other simulations still left all five two-tone runs unfinished at signoff's 30-minute limit.
