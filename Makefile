@@ -9,12 +9,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp noise tone twotone supply power startup model
+DIFF_BENCHES := sp noise tone twotone supply power startup
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean
+.PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean \
+	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep
 
 all: netlists layout model build/sizing/tables/done
 
@@ -69,6 +71,10 @@ typical: netlists layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
 	done
+	@for bench in $(DIFF_BENCHES); do \
+	  line=$$(signoff sim signoff/sarwi_diff.toml $$bench --corner tt --samples 0 | grep "^$$bench tt") || exit 1; \
+	  echo "sarwi_diff $$line"; \
+	done
 
 # TESTS AND SIGN-OFF
 test: pytest rules signoff
@@ -94,12 +100,35 @@ crossings: netlists layout model
 	bash tools/crossings.sh
 
 # sp, noise and supply with the supply feed from 0.3 to 2 nH, at tt and ss_hot_bcs
-feed_sweep: netlists model
-	python3 tools/feed_sweep.py
+feed_sweep: netlists layout model
+	python3 tools/feed_sweep.py --record records/feed_sweep.txt
 
 # Gain and IM3 of the model against input power, fitted at tt on the extracted core
 linearity: netlists layout model
 	python3 -m model.linearity
+
+# RECORDS OF SARWI_DIFF, SCHEMATIC
+# sarwi's own core with repeated single fingers and estimated wire loads, against its extraction
+forms: netlists layout model
+	python3 tools/forms_record.py
+
+# balance over 20 and 100 samples with one instance or repeated fingers a device
+balance_forms: netlists model
+	python3 tools/balance_record.py forms
+
+# supply current and the halves' currents over 100 samples
+power_samples: netlists model
+	python3 tools/balance_record.py power
+
+crossings_diff: netlists model
+	bash tools/crossings_diff.sh > records/crossings_diff.txt
+
+feed_sweep_diff: netlists model
+	python3 tools/feed_sweep.py --design sarwi_diff --record records/feed_sweep_diff.txt
+
+# k of Ls and Ld from 0.3 to 0.7, and the return of Ls's centre tap from 0 to 1 nH
+coupling_sweep: netlists model
+	python3 tools/coupling_sweep.py
 
 # DATASHEET CURVES
 # Simulates the extracted core for about five minutes, most of it the two-tone run. The Pareto

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -14,26 +14,48 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "bench")]
 
 import figures  # noqa: E402
+import rerun  # noqa: E402
 from twotone_post import PostError, read_wrdata  # noqa: E402
 
-CONFIG = "signoff/sarwi.toml"
 CORNERS = ("tt", "ss_hot_bcs")
 FEEDS_NH = (0.3, 0.5, 1.0, 2.0)
-FEED_LINE = ".param lfeed=1n"
-FIGURES = {
-    "sp": ("s21_db", "s11_band_db", "s22_db", "k_min"),
-    "noise": ("nf_db",),
-    "supply": ("rejection_db",),
+NOMINAL_FEED_NH = 1.0
+# feed line of the supply fixture
+FEED = re.compile(r"^(\.param\s(?:.*\s)?lfeed=)1n(?=\s|$)", re.M)
+SUPPLY_BENCH = "supply"
+
+# PER-DESIGN SETTINGS
+Design = namedtuple("Design", "config figures columns spreads store about")
+DESIGNS = {
+    "sarwi": Design(
+        config="signoff/sarwi.toml",
+        figures={"sp": ("s21_db", "s11_band_db", "s22_db", "k_min"), "noise": ("nf_db",),
+                 "supply": ("rejection_db",)},
+        columns=("s21_db", "s11_band_db", "s22_db", "nf_db", "k_min", "rejection_db",
+                 "resonance_ghz", "peak_ohm", "q"),
+        spreads=("s21_db", "nf_db", "s22_db", "s11_band_db"),
+        store="build/feed_sweep",
+        about="sarwi's extracted core, signoff/sarwi.toml",
+    ),
+    "sarwi_diff": Design(
+        config="signoff/sarwi_diff.toml",
+        figures={"sp": ("sdd21_db", "sdd11_band_db", "sdd22_db", "scc21_db", "kdd_min", "kcc_min"),
+                 "noise": ("nf_db",), "supply": ("rejection_db",)},
+        columns=("sdd21_db", "sdd11_band_db", "sdd22_db", "scc21_db", "nf_db", "kdd_min", "kcc_min",
+                 "rejection_db", "resonance_ghz", "peak_ohm", "q"),
+        spreads=("sdd21_db", "nf_db", "kdd_min", "sdd11_band_db", "sdd22_db", "scc21_db", "kcc_min",
+                 "rejection_db", "resonance_ghz", "peak_ohm", "q"),
+        store="build/feed_sweep_diff",
+        about="sarwi_diff's schematic with its estimated wire loads, signoff/sarwi_diff.toml",
+    ),
 }
-COLUMNS = ("s21_db", "s11_band_db", "s22_db", "nf_db", "k_min", "rejection_db",
-           "resonance_ghz", "peak_ohm", "q")
 
 # IMPEDANCE DECK FROM THE SUPPLY DECK
 # The supply tone becomes a 1 A probe current into VDD, so V(VDD) reads the impedance that Ld
 # returns its current through: the bank in parallel with the feed.
 SUPPLY_SOURCE = "VSUPPLY VSUPPLY 0 dc {vdd} ac 10m"
 PROBE_SOURCE = "VSUPPLY VSUPPLY 0 dc {vdd}\nIPROBE 0 VDD dc 0 ac 1"
-SUPPLY_ANALYSIS = re.compile(r"^[ \t]*ac dec 50 1meg 100meg\n.*?^[ \t]*print rejection_db\n", re.M | re.S)
+SUPPLY_ANALYSIS = re.compile(r"(?s)^[ \t]*ac dec 50 1meg 100meg\n.*?^[ \t]*print rejection_db\n", re.M)
 PROBE_ANALYSIS = "set wr_singlescale\nset wr_vecnames\nac lin 1981 0.1g 10g\nwrdata impedance.txt vm(vdd)\n"
 
 
@@ -83,63 +105,74 @@ def resonance(frequency, magnitude):
     return frequency[peak], magnitude[peak], frequency[peak] / (upper - lower)
 
 
-def signoff_deck(bench, corner, store):
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    made = ROOT / "build" / "signoff" / f"sarwi.sim.{bench}"
-    folder = store / corner / bench
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(made / "spec" / bench / corner / name, folder / name)
-    start_up = store / "spice"
-    start_up.mkdir(exist_ok=True)
-    shutil.copy(made / "spice" / ".spiceinit", start_up / ".spiceinit")
-    return folder
+def run_signoff(design, made):
+    """the nominal decks of every bench at both corners, which the feed runs then edit"""
+    command = ["signoff", "sim", design.config, *design.figures, "--corner", ",".join(CORNERS),
+               "--samples", "0", "-j", "2", "--out", str(made)]
+    with open(made.parent / "signoff.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SweepError(f"{' '.join(command)} exited {result.returncode} (signoff.log)")
+
+
+def feed_edits(text, feed_nh, where):
+    if len(FEED.findall(text)) != 1:
+        raise SweepError(f"{where}: expected one .param line with lfeed=1n")
+    return [(FEED.pattern, rf"\g<1>{feed_nh}n")]
+
+
+def probe_edits(text, where):
+    if text.count(SUPPLY_SOURCE) != 1 or not SUPPLY_ANALYSIS.search(text):
+        raise SweepError(f"{where}: the supply deck no longer has the tone source or analysis this edit expects")
+    return [(re.escape(SUPPLY_SOURCE), PROBE_SOURCE), (SUPPLY_ANALYSIS.pattern, PROBE_ANALYSIS)]
 
 
 def with_feed(text, feed_nh, where):
-    if text.count(FEED_LINE) != 1:
-        raise SweepError(f"{where}: expected one line {FEED_LINE!r}")
-    return text.replace(FEED_LINE, f".param lfeed={feed_nh}n")
+    return rerun.edited(text, feed_edits(text, feed_nh, where))
 
 
 def impedance_deck(text, where):
-    if text.count(SUPPLY_SOURCE) != 1 or not SUPPLY_ANALYSIS.search(text):
-        raise SweepError(f"{where}: the supply deck no longer has the tone source or analysis this edit expects")
-    return SUPPLY_ANALYSIS.sub(PROBE_ANALYSIS, text.replace(SUPPLY_SOURCE, PROBE_SOURCE))
+    return rerun.edited(text, probe_edits(text, where))
 
 
-def simulate(folder, start_up):
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(start_up), PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                       stdout=log, stderr=subprocess.STDOUT, timeout=600)
+def simulate(made, bench, corner, folder, edits):
+    try:
+        done = rerun.rerun(made, bench, folder, edits, corner)
+    except rerun.RerunError as error:
+        raise SweepError(str(error)) from None
+    if done.status != 0:
+        raise SweepError(f"ngspice exited with {done.status} ({folder / 'run.log'})")
+    return folder
 
 
-def sweep(store):
-    start_up = store / "spice"
+def check_nominal(found, signed, where):
+    for name, value in signed.items():
+        if not math.isclose(found[name], value, rel_tol=1e-9, abs_tol=1e-12):
+            raise SweepError(f"{where}: {name} = {found[name]} at the nominal feed, signoff sim gave {value}")
+
+
+def sweep(design, store):
+    made = store / "made"
+    run_signoff(design, made)
     rows = []
     for corner in CORNERS:
-        decks = {bench: signoff_deck(bench, corner, store) for bench in FIGURES}
         for feed_nh in FEEDS_NH:
             row = {"corner": corner, "feed_nh": feed_nh}
-            for bench, names in FIGURES.items():
-                base = decks[bench]
-                folder = base / f"feed_{feed_nh}n"
-                folder.mkdir(exist_ok=True)
-                shutil.copy(base / "cells.spice", folder)
-                text = with_feed((base / "run.sp").read_text(), feed_nh, base / "run.sp")
-                (folder / "run.sp").write_text(text)
-                simulate(folder, start_up)
+            for bench, names in design.figures.items():
+                nominal = made / "spec" / bench / corner
+                deck = (nominal / "run.sp").read_text()
+                edits = feed_edits(deck, feed_nh, nominal / "run.sp")
+                folder = simulate(made, bench, corner, store / corner / bench / f"feed_{feed_nh}n", edits)
                 row.update(read_figures(folder / "run.log", names))
 
+                # The rerun at the nominal feed must give signoff's own figures.
+                if feed_nh == NOMINAL_FEED_NH:
+                    check_nominal(row, read_figures(nominal / "run.log", names), folder)
+
                 # supply network seen from the core
-                if bench == "supply":
-                    probe = base / f"impedance_{feed_nh}n"
-                    probe.mkdir(exist_ok=True)
-                    shutil.copy(base / "cells.spice", probe)
-                    (probe / "run.sp").write_text(impedance_deck(text, base / "run.sp"))
-                    simulate(probe, start_up)
+                if bench == SUPPLY_BENCH:
+                    probe = simulate(made, bench, corner, store / corner / bench / f"impedance_{feed_nh}n",
+                                     edits + probe_edits(deck, nominal / "run.sp"))
                     frequency, magnitude = read_impedance(probe / "impedance.txt")
                     peak_hz, row["peak_ohm"], row["q"] = resonance(frequency, magnitude)
                     row["resonance_ghz"] = peak_hz / 1e9
@@ -147,39 +180,61 @@ def sweep(store):
     return rows
 
 
-def report(rows):
-    lines = ["corner      feed_nh " + " ".join(f"{name:>13s}" for name in COLUMNS)]
+def report(design, rows):
+    lines = ["corner      feed_nh " + " ".join(f"{name:>13s}" for name in design.columns)]
     for row in rows:
         lines.append(f"{row['corner']:11s} {row['feed_nh']:7.1f} "
-                     + " ".join(f"{row[name]:13.4g}" for name in COLUMNS))
+                     + " ".join(f"{row[name]:13.4g}" for name in design.columns))
     lines.append("")
     lines.append("spread over the feeds (greatest minus least)")
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner]
+        if not chosen:
+            raise SweepError(f"no rows at {corner}")
         spreads = []
-        for name in ("s21_db", "nf_db", "s22_db", "s11_band_db"):
+        for name in design.spreads:
             values = [row[name] for row in chosen]
             spreads.append(f"{name} {max(values) - min(values):.3f}")
-        lines.append(f"{corner:11s} " + ", ".join(spreads))
+
+        # four to a line
+        for start in range(0, len(spreads), 4):
+            label = corner if start == 0 else ""
+            lines.append(f"{label:11s} " + ", ".join(spreads[start:start + 4]))
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "feed_sweep")
-    arguments = parser.parse_args()
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools/feed_sweep.py")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="sarwi")
+    parser.add_argument("--out", type=Path, help="work folder (default: the design's under build/)")
+    parser.add_argument("--record", type=Path, help="also write the table here, after a line naming the command")
+    arguments = parser.parse_args(argv)
+    design = DESIGNS[arguments.design]
 
-    store = arguments.out.resolve()
+    store = (arguments.out or ROOT / design.store).resolve()
     if store.exists():
         shutil.rmtree(store)
     store.mkdir(parents=True)
     try:
-        text = report(sweep(store))
-    except (SweepError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+        text = report(design, sweep(design, store))
+    except (SweepError, OSError) as error:
         print(f"feed_sweep: {error}", file=sys.stderr)
         return 1
     print(text)
     (store / "record.txt").write_text(text + "\n")
+    if arguments.record:
+        command = " ".join(["python3 tools/feed_sweep.py", *(argv if argv is not None else sys.argv[1:])])
+        notes = [
+            f"Made by {command}",
+            "",
+            f"Nominal devices (--samples 0) of {design.about}.",
+            "signoff sim makes the sp, noise and supply decks at each corner with the fixture's 1 nH feed. Each",
+            "feed is a rerun of those decks with lfeed edited, and the rerun at 1 nH must repeat signoff's figures.",
+            "The resonance is that of the supply network seen from VDD, from the supply deck with a 1 A probe",
+            "current into VDD from 0.1 to 10 GHz.",
+            "",
+        ]
+        arguments.record.write_text("\n".join(notes + [text]) + "\n")
     return 0
 
 

@@ -64,6 +64,26 @@ def worst(margins_by_device):
     return device, margins_by_device[device]
 
 
+def sample_runs(folder, count):
+    """Figures of every sample run in a bench's folder, which must hold samples 1 to count alone."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("*_sample_*/run.log"), key=sample_number)
+    if len(logs) != count:
+        raise FigureError(f"{folder}: {len(logs)} sample runs, {count} expected")
+    numbers = [sample_number(log) for log in logs]
+    if numbers != list(range(1, count + 1)):
+        raise FigureError(f"{folder}: samples {numbers[0]} to {numbers[-1]}, 1 to {count} expected")
+    return {log: read_figures(log) for log in logs}
+
+
+def sample_number(log):
+    name = Path(log).parent.name
+    number = name.rpartition("_sample_")[2]
+    if not number.isdigit():
+        raise FigureError(f"{log}: {name} is not a sample run")
+    return int(number)
+
+
 def spread(runs, figure):
     """Mean, sigma, least and greatest of one figure over sample runs; every run must print it."""
     values = []
@@ -95,10 +115,7 @@ def main():
             device, value = worst(result)
             print(f"worst {device} {value:.0f} mV")
         else:
-            logs = sorted(arguments.folder.glob("*_sample_*/run.log"))
-            if len(logs) != arguments.count:
-                raise FigureError(f"{arguments.folder}: {len(logs)} sample runs, {arguments.count} expected")
-            runs = {log: read_figures(log) for log in logs}
+            runs = sample_runs(arguments.folder, arguments.count)
             for figure in arguments.figures:
                 mean, sigma, least, greatest = spread(runs, figure)
                 print(f"{figure}: mean {mean:.4g}, sigma {sigma:.3g} ({100 * sigma / abs(mean):.2f}%), "

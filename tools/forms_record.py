@@ -81,11 +81,11 @@ def scratch_netlist(store):
     return config
 
 
-def simulate(config, out):
-    command = ["signoff", "sim", str(config), *FIGURES, "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "2", "--out", str(out.relative_to(ROOT))]
+def simulate(config, out, benches=tuple(FIGURES), corners=CORNERS, samples=0, timeout=1800):
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
+               "--samples", str(samples), "-j", "2", "--out", str(out.relative_to(ROOT))]
     with open(out.parent / f"{out.name}.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     if result.returncode != 0:
         raise RecordError(f"{' '.join(command)} exited {result.returncode} ({out.name}.log)")
 
@@ -112,14 +112,14 @@ def check_cells(out, extracted):
                 raise RecordError(f"{path}: wire loads {sorted(loads)} differ from the script's")
 
 
-def core_text(path):
+def core_text(path, cell="lna_core"):
     lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.startswith(".subckt lna_core ")]
+    starts = [index for index, line in enumerate(lines) if line.startswith(f".subckt {cell} ")]
     if len(starts) != 1:
-        raise RecordError(f"{path}: {len(starts)} .subckt lna_core lines")
+        raise RecordError(f"{path}: {len(starts)} .subckt {cell} lines")
     ends = [index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".ends")]
     if not ends:
-        raise RecordError(f"{path}: lna_core has no .ends")
+        raise RecordError(f"{path}: {cell} has no .ends")
     kept = [line for line in lines[starts[0]:ends[0] + 1] if not line.startswith(("C", "R"))]
     return "\n".join(kept) + "\n"
 
