@@ -117,3 +117,10 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text(log.read_text().replace("conversion_db = ", "conversion_db = x"))
     with pytest.raises(figures.FigureError, match="conversion_db"):
         figures.read_named(log, FIGURES)
+
+
+def test_vanished_gain_still_prints(tmp_path):
+    # both halves dead, as a wiring fault that cancels the inputs can leave Sdd21 at exactly zero
+    found = figures.read_named(run_sp(tmp_path, gain_p=0.0, gain_n=0.0, cross=0.0), FIGURES)
+    assert found["sdd21_db"] < -500
+    assert found["kdd_min"] > 1e20

@@ -17,6 +17,10 @@ let choke_p = abs(v(xdut.xcore.gb) - v(xdut.gp))
 let choke_n = abs(v(xdut.xcore.gb) - v(xdut.gn))
 if choke_p < 1e-4 and choke_n < 1e-4
 
+  * An exact zero stops db() and the divisions with an error that voids every figure. A symmetric
+  * circuit gives one in Scd21 and a wiring fault can give one in Sdd21, so each magnitude below
+  * is floored at 1e-30, and Scd21 also at 180 dB under Sdd21.
+
   * STABILITY OF BOTH MODES, 0.1 TO 10 GHZ
   sp dec 50 0.1g 10g
   let dd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
@@ -29,8 +33,8 @@ if choke_p < 1e-4 and choke_n < 1e-4
   let cc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4)/2
   let deltadd = dd11*dd22 - dd12*dd21
   let deltacc = cc11*cc22 - cc12*cc21
-  let kdd = (1 - mag(dd11)^2 - mag(dd22)^2 + mag(deltadd)^2)/(2*mag(dd12*dd21))
-  let kcc = (1 - mag(cc11)^2 - mag(cc22)^2 + mag(deltacc)^2)/(2*mag(cc12*cc21))
+  let kdd = (1 - mag(dd11)^2 - mag(dd22)^2 + mag(deltadd)^2)/(2*mag(dd12*dd21) + 1e-30)
+  let kcc = (1 - mag(cc11)^2 - mag(cc22)^2 + mag(deltacc)^2)/(2*mag(cc12*cc21) + 1e-30)
   let kdd_min = vecmin(kdd)
   let deltadd_max = vecmax(mag(deltadd))
   let kcc_min = vecmin(kcc)
@@ -40,7 +44,7 @@ if choke_p < 1e-4 and choke_n < 1e-4
   * INPUT MATCH IN BAND
   sp lin 168 2.4g 2.4835g
   let sdd11_band = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
-  let sdd11_band_db = vecmax(db(sdd11_band))
+  let sdd11_band_db = vecmax(20*log10(mag(sdd11_band) + 1e-30))
   print sdd11_band_db
 
   * CENTRE OF THE INPUT MATCH
@@ -58,8 +62,6 @@ if choke_p < 1e-4 and choke_n < 1e-4
   print sdd11_centre_ghz
 
   * GAIN, ISOLATION AND BALANCE AT THE CARRIER
-  * Scd21 vanishes on a symmetric circuit, where db() would stop the run, so it is floored
-  * 180 dB under Sdd21.
   sp lin 1 2.44g 2.44g
   let sdd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
   let sdd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
@@ -67,12 +69,12 @@ if choke_p < 1e-4 and choke_n < 1e-4
   let sdd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
   let scd21 = (s_3_1 - s_3_2 + s_4_1 - s_4_2)/2
   let scc21 = (s_3_1 + s_3_2 + s_4_1 + s_4_2)/2
-  let sdd21_db = db(sdd21)
-  let sdd11_db = db(sdd11)
-  let sdd12_db = db(sdd12)
-  let sdd22_db = db(sdd22)
-  let scc21_db = db(scc21)
-  let conversion_db = 20*log10(mag(sdd21)/(mag(scd21) + 1e-9*mag(sdd21)))
+  let sdd21_db = 20*log10(mag(sdd21) + 1e-30)
+  let sdd11_db = 20*log10(mag(sdd11) + 1e-30)
+  let sdd12_db = 20*log10(mag(sdd12) + 1e-30)
+  let sdd22_db = 20*log10(mag(sdd22) + 1e-30)
+  let scc21_db = 20*log10(mag(scc21) + 1e-30)
+  let conversion_db = 20*log10((mag(sdd21) + 1e-30)/(mag(scd21) + 1e-9*mag(sdd21) + 1e-30))
   print sdd21_db sdd11_db sdd12_db sdd22_db scc21_db conversion_db
 end
 .endc
