@@ -142,3 +142,57 @@ Crossings
 ---------
 
 ``make crossings`` runs the rows of the sign-off on the extracted core at seven crossings that the specification's ranges allow: ff at 85 C and 1.08 V with typical, wcs and bcs passives, ss at -40 C and 1.08 V with bcs, ff at -40 C and 1.32 V with wcs, and tt at -40 C and at 85 C. Every row held, so no case was added as a row. The worst figures were S21 11.36 dB (ff, 85 C, 1.08 V, wcs), NF 3.01 dB (the same with bcs), S11 in band -16.4 dB (ff, -40 C, wcs), supply rejection 40.0 dB, K 5.56, Delta 0.9963, start-up settling 17.9 us and node A's peak 1.24 V (ss, -40 C, bcs). The operating margins there are in D3.
+
+sarwi_diff
+----------
+
+The plan of sarwi_diff was reviewed before its schematic was drawn. The findings below are D15 to D18 of that review, with D9 read again for the smaller supply bank and two findings of our own from the first differential runs (D19, D20). Runs named ``sign-off`` here come from ``signoff run signoff/sarwi_diff.toml``, on the schematic, since the differential core is not drawn yet. The schematic is drawn in the form that is extracted: M1P, M1N, M2P, M2N, MB and MR as repeated single fingers with pre_layout=0, and wire loads estimated from lna_core's extraction. Every figure in this section is schematic unless it names sarwi's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D15
+     - high
+     - The kit draws each instance's channel length with a sigma that does not shrink with area, so one ng=35 instance a side would leave the halves about 5% apart in current, and the balance row was expected near 30 dB.
+     - M1P, M1N, M2P, M2N, MB and MR are repeated single fingers, as they are extracted.
+     - ``make balance_forms``, worst balance at tt: one instance a device 48.9 dB of 20 samples and 46.9 dB of 100, repeated fingers 55.1 dB of 20 and 52.2 dB of 100. No sample of either form falls under 30 dB. The halves' currents differ by 4.35% sigma in the one-instance form and 2.05% (``make power_samples``) in the repeated one, as predicted, but the gain of an inductively degenerated stage with a matched input is set by Ls and Ct more than by gm, so the balance follows the current far less than the estimate of 2 / imbalance. The one-instance form also detunes the match (Sdd11 in band -13.4 to -12.2 dB against -23.4 to -20.3 dB). Closing with the extraction is left to the drawn core.
+   * - D16
+     - medium
+     - The budgets were sarwi's extracted figures, while a schematic with one instance a device gives about 2 dB less gain and 1 dB more noise.
+     - The schematic is drawn in the extracted form (D15) with wire loads inside the core taken from lna_core's extraction (G to S 9 fF, G to VSS 12 fF, S to X 24 fF, D to X 13 fF and smaller, 80 fF a half, and 24 fF on CASC).
+     - ``make forms`` on sarwi's own core, repeated form less extraction at the five corners: S21 -0.11 to +0.21 dB, S11 in band +0.69 to +1.98 dB, NF -0.05 to -0.02 dB. The extracted figures remain the ones signed off once the differential core is drawn.
+   * - D17
+     - medium
+     - On a symmetric schematic Scd21 is exactly zero, where db() stops the run and voids every figure of the sp bench.
+     - conversion_db = 20 log10(\|Sdd21\| / (\|Scd21\| + 1e-9 \|Sdd21\|)), at most 180 dB. Every other magnitude of the bench is floored at 1e-30 too, since the planted slip of a gate inductor cancels Sdd21 exactly.
+     - ``tests/test_diff_sp_bench.py`` runs the sp deck on two transconductance halves: symmetric (180 dB), 1 dB apart (24.80 dB), 10% apart in either half against the modal transform of the same admittance matrix, and with both halves dead (Sdd21 -600 dB, every figure printed); a garbled figure and a leaking choke fail. Sign-off at tt prints 180 dB without samples.
+   * - D18
+     - low
+     - Two halves at 0.70 mA and the bias draw 1.82 mW at tt, over the 1.8 mW stretch.
+     - A 103 uA reference, so MB carries 98 uA and each half 0.686 mA.
+     - Sign-off: power 1.786 mW at tt, stretch met. ``make power_samples``, 100 samples at tt: 1.7895 mW mean, sigma 0.078 mW, 1.626 to 1.995 mW, 54 of 100 under 1.8 mW and all under 2.0 mW. The halves carry 685.4 and 686.8 uA on average.
+   * - D9
+     - high
+     - Read again for sarwi_diff, whose bank is about half of sarwi's. The differential currents cancel at Ld's centre tap, so only the common mode sees the bank's resonance with the supply feed.
+     - An 18.8 pF bank: CBANK and four damped MIMs behind a five-strip RDAMP of about 5 ohm, scaled with the bank.
+     - ``make feed_sweep_diff``, feed 0.3 to 2 nH at tt and ss_hot_bcs: Sdd21, NF, Sdd11, Sdd22 and K of the differential mode do not move (spread 0.000), Scc21 moves by 2.9 dB and reaches -2.6 dB at 0.3 nH, K of the common mode stays at 19.5 or more. The resonance sits at 2.75 GHz (Q 0.47) at tt and 2.39 GHz (Q 1.3) at ss_hot_bcs with a 0.3 nH feed, inside the band for the common mode alone. Over mismatch the feed was not swept.
+   * - D19
+     - medium
+     - With the sizes of sarwi's match, the differential schematic centred its input match at 2.46 GHz at tt, 2.54 GHz at ss_hot_bcs and 2.39 GHz at ss_cold, and Sdd11 in band reached -13.3 dB at ss_hot_bcs.
+     - Gate inductors of 10.65 nH against sarwi's 10.35 nH, which balance the two extreme corners.
+     - Sign-off: see the results of the README. The sp bench prints the centre of the match (sdd11_centre_ghz).
+   * - D20
+     - medium
+     - The 140 single RF fingers make every transient about four times slower than sarwi's extracted core: the tone bench took 7.5 min of CPU at tt and the two-tone bench 16 min. A first sign-off run beside other simulations left all five two-tone runs unfinished at signoff's 30-minute limit.
+     - The tone bench takes steps of up to 4 ps and the two-tone bench of up to 2 ps, with its reltol kept at 1e-5.
+     - At tt: gain 13.548 dB at 4 ps against 13.547 dB at 1 ps; IIP3 -6.391 dBm at 2 ps against -6.384 dBm at 1 ps. A 3 ns run takes 3128 steps at 1 ps and 1632 at 2 ps.
+
+``make crossings_diff`` runs sarwi_diff's rows on its schematic at the seven crossings of sarwi's ``make crossings``, without the two-tone and tone benches. Every row held, so no case was added as a row. The worst figures were Sdd21 12.29 dB, NF 2.95 dB and K of the differential mode 5.94 (ff, 85 C, 1.08 V, bcs), Sdd11 in band -14.3 dB (ff, -40 C, wcs), Sdd12 -35.0 dB, supply rejection 40.1 dB, K of the common mode 18.2, start-up settling 18.7 us and node A's peak 1.48 V (ss, -40 C, bcs). The least operating margin was 60 mV (MB, ff, 85 C, 1.08 V, bcs) at the crossings and 72 mV (MB, ss_hot_bcs) at the five corners.
+
+``make coupling_sweep`` holds the halves of Ls and Ld and sweeps their coupling from 0.3 to 0.7. Sdd21 is greatest near k = 0.5 to 0.6 and falls to 11.51 dB at tt and 9.81 dB at ss_hot_bcs at k = 0.3, NF moves by at most 0.012 dB, Sdd11 in band is at worst -13.3 dB (k = 0.3, ss_hot_bcs), and K of the common mode is at least 12.4. A centre-tap return of Ls of up to 1 nH leaves the differential mode unchanged and lowers Scc21 from -5.2 to -8.3 dB at tt. Every swept point meets its row, but Sdd21 needs the spiral's k known to about 0.1.

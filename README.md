@@ -79,23 +79,105 @@ The bank is three quarters of the core's area. It cannot shrink much, because a 
 
 The supply and the reference may come up in any order. The start-up bench runs the supply before the reference, the reference 20 us before the supply, both ramping together over 100 us, and a supply dip to 0.9 V and back. In every case the bias settles within 19 us of the last ramp, and node A stays at or under 1.29 V, below the 1.65 V gate rating of the thin oxide (SG13G2 Process Specification, Section 2.1).
 
+## sarwi_diff
+
+sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion receiver whose mixer is differential. It mirrors sarwi's half circuit about a virtual ground: each half has sarwi's M1, M2, C_ext and output match, Ls and Ld are each one centre-tapped inductor, and one bias serves both halves. The core is not drawn yet, so every figure below is schematic. The schematic is drawn in the form that signoff simulates after extraction, with M1P, M1N, M2P, M2N, MB and MR as repeated single fingers at pre_layout=0 and the core's wire loads estimated from lna_core's extraction.
+
+```
+                              VDD (18.8 pF bank)
+                                | centre tap
+                 LDP 7.73 nH ---+--- LDN 7.73 nH         k = 0.5
+                   |                      |
+  RFOUTP --CD1--- DP                      DN ---CD1-- RFOUTN    output_match each side
+                  M2P ----- CASC ------- M2N
+                   |                      |
+                  XP                      XN
+  RFINP --LGP--- GP M1P                M1N GN ---LGN-- RFINN    10.65 nH each
+                 C_EXTP                C_EXTN
+                  SP                      SN
+                 LSP 0.733 nH ---+--- LSN 0.733 nH       k = 0.5
+                                 | centre tap
+                                VSS
+  IREF 103 uA -> one mirror, GB --RCHOKEP-- GP and GB --RCHOKEN-- GN; one cascode bias VC
+```
+
+### Design
+
+- Each half of Ls and Ld is sarwi's inductor over 1.5, so with a coupling of 0.5 the differential-mode half sees sarwi's 1.1 nH and 11.6 nH at Q = 10. The common mode sees a third of each at a Q of 3.3, and the amplifier attenuates it (Scc21 -5.2 dB at tt).
+- The gate inductors are 10.65 nH, 0.3 nH more than sarwi's, which balances the match between ss_cold and ss_hot_bcs on the differential schematic. The match centre sits at 2.43 GHz at tt.
+- The reference of 103 uA enters sarwi's mirror. MB's five fingers carry 98 uA and each half 0.686 mA, so the whole amplifier draws 1.786 mW at tt, under the 1.8 mW stretch. The level shift, the cascode bias, the clamp and the start-up device are sarwi's.
+- The differential currents cancel at Ld's centre tap, so the VDD bank serves only the common mode and the supply. It is 18.8 pF (CBANK and four MIMs behind a five-strip RDAMP of about 5 ohm), about half of sarwi's, and keeps the common-mode gain at or under -0.8 dB for supply feeds from 0.3 to 2 nH.
+- The balance is set by the match more than by the devices. With a matched input the gain of an inductively degenerated stage follows Ls and Ct, so 2% of current mismatch between the halves leaves the worst balance of 20 samples at 55 dB.
+
+### Results
+
+Figures from `signoff run signoff/sarwi_diff.toml`, tagged schematic, worst over the five corners of sarwi. Mismatch rows take 20 fixed-seed samples at tt. Ports are 50 ohm a side, 100 ohm differential. The run ends SIGNOFF OPEN, because the model's agreement waits for the differential model (`signoff/pending`).
+
+| Figure | Limit | tt, schematic | Worst, schematic | Where |
+|---|---|---|---|---|
+| Sdd21 at 2.44 GHz | at least 9 dB | 13.41 dB | 12.53 dB | ss_hot |
+| NF at 2.44 GHz, 100 ohm source | at most 5.0 dB (stretch 4.0 dB at tt) | 2.47 dB | 2.95 dB | ss_hot_bcs |
+| Sdd11, 2.400 to 2.4835 GHz | at most -9 dB | -22.2 dB | -15.2 dB | ss_hot_bcs |
+| IIP3, two differential tones at -35 dBm a tone | at least -18 dBm | -6.52 dBm | -6.52 dBm | tt |
+| Sdd12 at 2.44 GHz | at most -30 dB | -36.5 dB | -36.1 dB | ss_hot |
+| Supply tone at either output, 1 to 100 MHz | at least 30 dB below 10 mV | 40.9 dB | 40.1 dB | ss_hot |
+| Rollett K, differential mode, 0.1 to 10 GHz | above 1 | 6.64 | 6.39 | ss_hot_bcs |
+| \|Delta\|, differential mode | below 1 | 0.995 | 0.996 | ss_cold |
+| Rollett K, common mode | above 1 | 21.9 | 18.8 | ff_cold |
+| \|Delta\|, common mode | below 1 | 0.995 | 0.996 | ss_cold |
+| Gain of a -35 dBm tone (transient) | at least 9 dB | 13.42 dB | 12.53 dB | ss_hot |
+| Total power | at most 2.0 mW (stretch 1.8 mW) | 1.786 mW | | tt only |
+| Bias settling after power-up | at most 30 us | 13.1 us | 19.6 us | ss_cold |
+| Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.31 V | 1.51 V | ss_cold |
+| Balance Sdd21 over Scd21 over mismatch | at least 30 dB | | 55.1 dB | tt, sample 18 |
+| Sdd21, NF and Sdd11 over mismatch | as above | | 12.90 dB, 2.55 dB, -21.3 dB | tt |
+| Model against transistors, Sdd21 | within 1 dB | | not built | |
+
+Both stretch rows are met on the schematic. Sdd22 is not a row and reaches -7.2 dB at ff_cold and -8.8 dB at ss_hot_bcs, as sarwi's S22 does. The planted slip of the N half's gate inductor landing on GP cancels Sdd21 at every corner and is caught by the sdd21 row.
+
+Records outside CI, each a make target whose output is committed under `records/`:
+
+| Target | Record |
+|---|---|
+| `make balance_forms` | worst balance of 20 and 100 samples, one instance a device (48.9 and 46.9 dB) against repeated fingers (55.1 and 52.2 dB) |
+| `make power_samples` | power over 100 samples at tt: 1.790 mW mean, sigma 0.078 mW, 54 of 100 under 1.8 mW |
+| `make forms` | sarwi's own core in the repeated-finger form against its extraction: S21 within 0.21 dB, NF within 0.05 dB |
+| `make feed_sweep_diff` | supply feed from 0.3 to 2 nH: the differential mode does not move, Scc21 moves by 2.9 dB |
+| `make coupling_sweep` | k of Ls and Ld from 0.3 to 0.7, Ls's centre-tap return from 0 to 1 nH: Sdd21 at least 9.81 dB (k = 0.3, ss_hot_bcs) |
+| `make crossings_diff` | every row held at sarwi's seven crossings, least operating margin 60 mV (MB, ff, 85 C, 1.08 V, bcs) |
+
+`python3 -m sizing.differential` prints the sizing calculation of both half circuits (model).
+
+### Ports
+
+| Port | Direction | DC level | Notes |
+|---|---|---|---|
+| RFINP, RFINN | in | V(GP), V(GN), 0.40 to 0.59 V, through the gate inductors | 100 ohm differential source, 50 ohm each side through an external 100 pF blocking capacitor |
+| RFOUTP, RFOUTN | out | none (CD1) | 100 ohm differential load, 50 ohm each side; in the receiver CD1 becomes the mixer's coupling capacitor |
+| VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
+| VSS | ground | 0 V | also the substrate and Ls's centre tap |
+| IREF | in | node A, 0.49 to 0.77 V over the corners and crossings | 103 uA sourced from VDD for both halves, with no trim |
+
+The supply and the reference may come up in any order, as for sarwi. Over the same four power-up orders the bias settles within 20 us of the last ramp, and node A stays at or under 1.52 V (supply first at ss_cold), below the 1.65 V gate rating of the thin oxide. Both chokes charge through the one level shift, so node A rises further than in sarwi (1.29 V).
+
 ## Set-up and use
 
 On a fresh machine, from the project root:
 
 ```
-bash tools/setup.sh && make typical   # main job: builds the netlists and the layout, prints every bench at tt
+bash tools/setup.sh && make typical   # main job: builds the netlists and the layout, prints every bench of sarwi, then of sarwi_diff, at tt
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make test` ends with `signoff run` on `signoff/sarwi.toml` and `signoff/lna_core.toml`, and prints `signoff/pending`, which now holds no row. Both configurations end SIGNOFF PASS. The whole of `.ci/run` on a fresh clone with an empty HOME took 5 min 46 s of wall time and 35 min 41 s of CPU on 8 cores. `make typical` took 7 min 9 s before the model testbench joined it, which adds about 7 s at tt, since it runs each bench at tt one after another.
+`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The sign-off of sarwi_diff alone took 16 min 44 s of wall time and 122 min 41 s of CPU on 8 cores, most of it the five two-tone runs of about 9 minutes each.
 
 `make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
 Records outside CI:
-- `make records` reruns what the design review cites: operating margins at the five corners, the schematic against the extraction, 100 mismatch samples, the noise budget, the benches with the operating-point search disabled, the two-tone slope and -45 dBm runs, and the CPU time of each bench. It takes about 40 minutes.
+- `make records` reruns what the design review cites: operating margins at the five corners, the schematic against the extraction, 100 mismatch samples, the noise budget, the benches with the operating-point search disabled, the two-tone slope and -45 dBm runs, and the CPU time of each bench. Each bench is simulated once by `signoff sim`, and `tools/rerun.py` reruns its deck with the edits. It took about 40 minutes before the reruns shared their runs, and has not been timed since.
 - `make crossings` runs the rows and the operating margins at seven crossings on the extraction (`records/crossings.toml`).
-- `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH.
+- `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH (`records/feed_sweep.txt`).
+- sarwi_diff's records (`make balance_forms power_samples forms feed_sweep_diff coupling_sweep crossings_diff`) are listed in its results.
 - `make linearity` sweeps the Verilog-A model from -50 to -10 dBm a tone and checks its gain against the transistors at five levels (`records/linearity.txt`, about 8 minutes).
 - `make plots` remakes the datasheet's curves from the extracted core at the five corners, the layout picture and the Pareto frontier (`records/curves.txt`, about 5 minutes).
 - `make search` runs the exhaustive sizing search, `make pareto` draws its NF-power frontier, and `make compare` sizes and simulates the twelve design points of Table I of "MOST Moderate-Weak Inversion Region as the Optimum Design Zone for CMOS 2.4-GHz CS-LNAs" (`records/compare.md`).
@@ -115,20 +197,20 @@ Records outside CI:
 | IHP SG13G2 PDK under `PDK_ROOT` | models and xschem symbols |
 | Python 3 with numpy, scipy, pytest, matplotlib | sizing, bench post-processing, records, tests (installed by `tools/setup.sh` into a virtual environment under `build/`) |
 
-`make test` prints `signoff/pending` at its end. Were that list to hold a row, `signoff run` would end SIGNOFF OPEN, which is not a sign-off.
+`make test` prints `signoff/pending` at its end. A configuration with a row there ends SIGNOFF OPEN, which is not a sign-off.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells `lna_core` and `output_match` |
-| `spice/` | top level `lna`, the Q = 10 inductor model and the RF pad |
-| `bench/` | ngspice testbenches and their post-processing |
+| `xschem/` | leaf cells `lna_core`, `lna_core_diff` and `output_match` |
+| `spice/` | top levels `lna` and `lna_diff`, the Q = 10 inductor models (plain and centre-tapped) and the RF pad |
+| `bench/` | ngspice testbenches, the supply feed and power-up orders that every bench shares, and the post-processing; `bench/diff/` holds sarwi_diff's decks |
 | `layout/` | the core's Magic script and drawing procedures, the GDS step for rhigh and the picture script |
-| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`), the sizing calculation, the search, the frontier, the twelve-point comparison and the spiral estimates |
+| `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`), the sizing calculation with its differential half circuits, the search, the frontier, the twelve-point comparison and the spiral estimates |
 | `model/` | the Verilog-A model, its parameter fit from block runs and the model testbench, and the linearity sweep |
-| `tools/` | set-up, records, the margins tool and the layout rule script |
-| `records/` | the crossings configuration, and the records of `make linearity`, `make plots` and `make compare` |
+| `tools/` | set-up, records, the rerun helper, the netlist forms, the margins tool and the layout rule script |
+| `records/` | the crossings configurations, and the records of the make targets outside CI |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, their own cases and the planted faults |
 | `doc/` | datasheet with its curves, design review table, design failure notes and the core's layout picture |
