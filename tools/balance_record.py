@@ -27,24 +27,6 @@ COUNTS = (20, 100)
 POWER_SAMPLES = 100
 FORMS = ("one instance", "repeated")
 
-CONFIG = """include = "signoff/sarwi_diff.limits.toml"
-
-[spice]
-osdi = ["build/model/lna.osdi"]
-
-[library]
-cells = ["lna_core_diff", "output_match"]
-schematic = "build/xschem/{{cell}}.spice"
-
-[[cell]]
-name = "lna_core_diff"
-schematic = "{netlist}"
-
-[[bench]]
-name = "sp"
-deck = "bench/diff/sp.sp"
-"""
-
 
 # LIMITS
 
@@ -114,7 +96,8 @@ def one_instance_config(store):
     netlist = store / f"{CELL}_one_instance.spice"
     netlist.write_text(f"* made by {COMMAND} forms from build/xschem/{CELL}.spice\n" + text)
     config = store / "sarwi_diff_one_instance.toml"
-    config.write_text(CONFIG.format(netlist=netlist.relative_to(ROOT)))
+    config.write_text(forms_record.scratch_config("sarwi_diff", CELL, netlist.relative_to(ROOT),
+                                                  (("sp", "bench/diff/sp.sp"),)))
     return config
 
 

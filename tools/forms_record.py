@@ -40,31 +40,19 @@ LOADS = (
     ("XCWCASCVSS", "CASC", "VSS", "17.78f"),  # Cw64, VSS to casc, tt extraction
 )
 
-CONFIG = """include = "signoff/sarwi.limits.toml"
-
-[spice]
-osdi = ["build/model/lna.osdi"]
-
-[library]
-cells = ["lna_core", "output_match"]
-schematic = "build/xschem/{{cell}}.spice"
-
-[[cell]]
-name = "lna_core"
-schematic = "{netlist}"
-
-[[bench]]
-name = "sp"
-deck = "bench/sp.sp"
-
-[[bench]]
-name = "noise"
-deck = "bench/noise.sp"
-"""
-
 
 class RecordError(Exception):
     pass
+
+
+def scratch_config(version, core, netlist, decks):
+    """a configuration of the version whose core is simulated from a scratch netlist"""
+    lines = [f'include = "signoff/{version}.limits.toml"', "", "[spice]", 'osdi = ["build/model/lna.osdi"]', "",
+             "[library]", f'cells = ["{core}", "output_match"]', 'schematic = "build/xschem/{cell}.spice"', "",
+             "[[cell]]", f'name = "{core}"', f'schematic = "{netlist}"']
+    for bench, deck in decks:
+        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{deck}"']
+    return "\n".join(lines) + "\n"
 
 
 def scratch_netlist(store):
@@ -77,7 +65,8 @@ def scratch_netlist(store):
     path = store / "lna_core_repeated.spice"
     path.write_text(f"* made by {COMMAND} from build/xschem/lna_core.spice\n" + text)
     config = store / "sarwi_forms.toml"
-    config.write_text(CONFIG.format(netlist=path.relative_to(ROOT)))
+    config.write_text(scratch_config("sarwi", "lna_core", path.relative_to(ROOT),
+                                     (("sp", "bench/sp.sp"), ("noise", "bench/noise.sp"))))
     return config
 
 
