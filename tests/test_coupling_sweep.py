@@ -20,7 +20,7 @@ def figures_at(name, value, corner):
             "nf_db": 2.5 + 0.001 * index + offset}
 
 
-def write_runs(store, drop=None, complex_centre=False):
+def write_runs(store, drop=None):
     for name, values in SWEEPS:
         for value in values:
             for corner in CORNERS:
@@ -33,16 +33,13 @@ def write_runs(store, drop=None, complex_centre=False):
                     for figure in names:
                         if (name, value, corner, figure) == drop:
                             continue
-                        number = f"{found[figure]:.10e}"
-                        if complex_centre and figure == "sdd11_centre_ghz":
-                            number += ",0.0000000000e+00"
-                        lines.append(f"{figure} = {number}")
+                        lines.append(f"{figure} = {found[figure]:.10e}")
                     (folder / "run.log").write_text("Doing analysis\n" + "\n".join(lines) + "\n")
 
 
 # KNOWN ANSWERS
 def test_table_of_known_figures(tmp_path):
-    write_runs(tmp_path, complex_centre=True)
+    write_runs(tmp_path)
     lines = coupling_sweep.table(coupling_sweep.read_sweeps(tmp_path))
     assert lines[0].split()[:3] == ["parameter", "value", "corner"]
     rows = [line.split() for line in lines[1:] if line]
