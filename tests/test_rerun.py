@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.rerun import RerunError, rerun
+from tools.rerun import RerunError, rerun, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 MADE = ROOT / "tests" / "cases" / "rerun"
@@ -65,3 +66,19 @@ def test_command_line(tmp_path):
     result = subprocess.run(command + ["--edit", "^RX", "RY"], capture_output=True, text=True)
     assert result.returncode == 1
     assert "matches nothing" in result.stderr
+
+
+def test_signoff_sim_command_and_failure(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "signoff"
+    fake.write_text('#!/bin/sh\necho "$@"\n[ "$3" = sp ] || exit 2\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "made"
+    command = signoff_sim("signoff/sarwi_diff.toml", ["sp"], out, ["tt", "ss_hot"], at=["lfeed=2n"])
+    assert command[command.index("--corner") + 1] == "tt,ss_hot"
+    assert command[-2:] == ["--at", "lfeed=2n"]
+    assert "--corner tt,ss_hot --samples 0" in (tmp_path / "made.log").read_text()
+    with pytest.raises(RerunError, match="exited 2"):
+        signoff_sim("signoff/sarwi_diff.toml", ["noise"], out, ["tt"])

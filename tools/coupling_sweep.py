@@ -2,13 +2,13 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import rerun  # noqa: E402
 from feed_sweep import SweepError, read_figures  # noqa: E402
 
 CONFIG = "signoff/sarwi_diff.toml"
@@ -41,12 +41,10 @@ ABOUT = (
 
 
 def run_signoff(name, values, out):
-    command = ["signoff", "sim", CONFIG, *FIGURES, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", "2", "--at", f"{name}={','.join(values)}", "--out", str(out)]
-    with open(out.parent / f"{out.name}.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SweepError(f"{' '.join(command)} exited {result.returncode} ({out.name}.log)")
+    try:
+        rerun.signoff_sim(CONFIG, FIGURES, out, CORNERS, at=[f"{name}={','.join(values)}"])
+    except rerun.RerunError as error:
+        raise SweepError(str(error)) from None
 
 
 def read_point(out, name, value, corner):

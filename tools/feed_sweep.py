@@ -3,7 +3,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -107,12 +106,10 @@ def resonance(frequency, magnitude):
 
 def run_signoff(design, made):
     """the nominal decks of every bench at both corners, which the feed runs then edit"""
-    command = ["signoff", "sim", design.config, *design.figures, "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "2", "--out", str(made)]
-    with open(made.parent / "signoff.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SweepError(f"{' '.join(command)} exited {result.returncode} (signoff.log)")
+    try:
+        rerun.signoff_sim(design.config, design.figures, made, CORNERS)
+    except rerun.RerunError as error:
+        raise SweepError(str(error)) from None
 
 
 def feed_edits(text, feed_nh, where):

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import figures  # noqa: E402
 import netlist_forms  # noqa: E402
+import rerun  # noqa: E402
 
 COMMAND = "python3 tools/forms_record.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_bcs", "ff_cold")
@@ -71,12 +72,10 @@ def scratch_netlist(store):
 
 
 def simulate(config, out, benches=tuple(FIGURES), corners=CORNERS, samples=0, timeout=1800):
-    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
-               "--samples", str(samples), "-j", "2", "--out", str(out.relative_to(ROOT))]
-    with open(out.parent / f"{out.name}.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-    if result.returncode != 0:
-        raise RecordError(f"{' '.join(command)} exited {result.returncode} ({out.name}.log)")
+    try:
+        rerun.signoff_sim(config, benches, out, corners, samples, timeout=timeout)
+    except rerun.RerunError as error:
+        raise RecordError(str(error)) from None
 
 
 def check_cells(out, extracted):

@@ -15,6 +15,23 @@ class RerunError(Exception):
     pass
 
 
+def signoff_sim(config, benches, out, corners, samples=0, at=(), timeout=None):
+    """one signoff sim call whose runs land in out/spec/BENCH/CORNER, with its output in out.log beside it"""
+    out = Path(out)
+    root = Path(__file__).resolve().parents[1]
+    where = out.relative_to(root) if out.is_absolute() and out.is_relative_to(root) else out
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
+               "--samples", str(samples), "-j", "2", "--out", str(where)]
+    for setting in at:
+        command += ["--at", setting]
+    log_path = out.parent / f"{out.name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise RerunError(f"{' '.join(command)} exited {result.returncode} ({log_path})")
+    return command
+
+
 def edited(deck, edits):
     for pattern, replacement in edits:
         deck, count = re.subn(pattern, replacement, deck, flags=re.M)
