@@ -169,7 +169,7 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and the la
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The whole of `.ci/run` on a fresh clone with an empty HOME took 30 min 34 s of wall time and 208 min 17 s of CPU on 8 cores, at the 30-minute aim of the specification. The sign-off of sarwi_diff alone took 16 min 44 s of wall time and 122 min 41 s of CPU, most of it the five two-tone runs of about 9 minutes each.
+`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The whole of `.ci/run` on a fresh clone with an empty HOME took 27 min 1 s of wall time and 184 min 18 s of CPU on 8 cores in its last run, and 30 min 34 s in the run before, so it sits at the 30-minute aim of the specification. The sign-off of sarwi_diff alone took 16 min 44 s of wall time and 122 min 41 s of CPU, most of it the five two-tone runs of about 9 minutes each.
 
 `make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
