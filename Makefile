@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean \
-	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep
+	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep forms_diff wire_resistance
 
 all: netlists layout model build/sizing/tables/done
 
@@ -41,15 +41,18 @@ model: build/model/lna.osdi
 # LAYOUT
 # Magic draws the core and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
 # out. Magic reports a Tcl error and still exits 0, so the rule checks that a fresh GDS exists.
-build/layout/lna_core.gds: layout/lna_core.tcl layout/shapes.tcl layout/rhigh_layers.py
-	@mkdir -p build/layout
-	rm -f build/layout/lna_core.magic.gds $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/lna_core.magic.gds ]; then \
-	  grep -A3 "^Error" build/layout/magic.log; echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; exit 1; fi
-	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/lna_core.magic.gds $@
+DRAWN := lna_core lna_core_diff
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/lna_core.gds
+build/layout/%.gds: layout/%.tcl layout/core.tcl layout/shapes.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/$*.magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.magic.log 2>&1
+	@if grep -q "^Error" build/layout/$*.magic.log || [ ! -s build/layout/$*.magic.gds ]; then \
+	  grep -A3 "^Error" build/layout/$*.magic.log; echo "layout: Magic wrote no GDS (build/layout/$*.magic.log)" >&2; exit 1; fi
+	$(PYTHON_EXE) layout/rhigh_layers.py --cell $* build/layout/$*.magic.gds $@
+
+layout: $(LAYOUTS)
 
 # The PNG is committed, so it is remade only on request.
 plot: build/layout/lna_core.gds
@@ -129,6 +132,15 @@ feed_sweep_diff: netlists model
 # k of Ls and Ld from 0.3 to 0.7, and the return of Ls's centre tap from 0 to 1 nH
 coupling_sweep: netlists model
 	python3 tools/coupling_sweep.py
+
+# sarwi_diff's core with the schematic's wire loads, against its extraction
+forms_diff: netlists layout model
+	python3 tools/forms_record.py --design sarwi_diff
+
+# sp and noise with the core's wire resistance extracted, beside the capacitance-only sign-off
+VERSION ?= sarwi
+wire_resistance: netlists layout model
+	python3 tools/rc_record.py $(VERSION)
 
 # DATASHEET CURVES
 # Simulates the extracted core for about five minutes, most of it the two-tone run. The Pareto

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -10,19 +9,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import figures  # noqa: E402
 import forms_record  # noqa: E402
 import netlist_forms  # noqa: E402
-from forms_record import RecordError  # noqa: E402
+from forms_record import RecordError, check_seeds, least, sample_runs, spread  # noqa: E402
 
 COMMAND = "python3 tools/balance_record.py"
-CELL = "lna_core_diff"
+CELL = forms_record.DESIGNS["sarwi_diff"].cell
 SCHEMATIC = ROOT / "build" / "xschem" / f"{CELL}.spice"
 SHIPPED = ROOT / "signoff" / "sarwi_diff.toml"
 LIMITS = ROOT / "signoff" / "sarwi_diff.limits.toml"
 STORE = ROOT / "build" / "records_balance"
 RECORDS = {"forms": ROOT / "records" / "balance_forms.txt", "power": ROOT / "records" / "power_samples.txt"}
-REPEATED = {"XM1P": 35, "XM1N": 35, "XM2P": 35, "XM2N": 35, "XMB": 5, "XMR": 7}
+REPEATED = forms_record.DESIGNS["sarwi_diff"].repeated
 COUNTS = (20, 100)
 POWER_SAMPLES = 100
 FORMS = ("one instance", "repeated")
@@ -50,38 +48,6 @@ def limits(path=LIMITS):
         raise RecordError(f"{path}: no supply at tt")
     found["vdd"] = float(corners["tt"]["vdd"])
     return found
-
-
-# SAMPLES
-
-def sample_runs(folder, count):
-    try:
-        return figures.sample_runs(folder, count)
-    except figures.FigureError as error:
-        raise RecordError(str(error)) from None
-
-
-def spread(runs, figure):
-    try:
-        return figures.spread(runs, figure)
-    except figures.FigureError as error:
-        raise RecordError(str(error)) from None
-
-
-def check_seeds(runs):
-    """Sample N ran with seed N, so a smaller count draws the first samples of a larger one."""
-    for log in runs:
-        deck = Path(log).parent / "run.sp"
-        number = figures.sample_number(log)
-        if not deck.is_file() or not re.search(rf"^\.option seed={number}\b", deck.read_text(), re.MULTILINE):
-            raise RecordError(f"{deck}: no .option seed={number}")
-
-
-def least(runs, figure):
-    """The sample that prints the least value of a figure, and that value."""
-    spread(runs, figure)
-    log = min(runs, key=lambda path: runs[path][figure])
-    return figures.sample_number(log), runs[log][figure]
 
 
 # D15: BALANCE IN BOTH DEVICE FORMS
