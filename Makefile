@@ -93,7 +93,9 @@ signoff: netlists layout model build/sizing/tables/done
 # LAYOUT RULES
 # LU.b and the wide-metal spaces, measured again on the drawn core
 rules: layout
-	$(PYTHON_EXE) tools/layout_rules.py build/layout/lna_core.gds --cell lna_core
+	@for cell in $(DRAWN); do \
+	  echo "$$cell:"; $(PYTHON_EXE) tools/layout_rules.py build/layout/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # RECORDS OUTSIDE CI
 records: netlists layout model

@@ -239,7 +239,7 @@ proc half {half side} {
             span m2 [expr {$lane + $side * $lane_half}] $h1 [expr {$near - $side * 0.3}] $h2
         } else {
             shapes::via m3 m4 $x1 $h1 $x2 $h2
-            set stack [expr {$near - $side * 2 * $lane_half}]
+            set stack [expr {$near - $side * 0.5}]
             span m4 [expr {$lane + $side * $lane_half}] $h1 $stack $h2
             shapes::via m2 m4 [expr {min($near, $stack)}] $h1 [expr {max($near, $stack)}] $h2
         }
@@ -261,7 +261,7 @@ proc rf_block {} {
     half N 1
 
     # substrate ring and the tie column on the axis
-    set west [expr {min([shapes::get PC x1], [shapes::get PB x1]) - 0.7}]
+    set west [expr {min([shapes::get NC x1], [shapes::get PB x1]) - 0.7}]
     set east [side_x 1 [expr {$axis - $west}]]
     set south [expr {$y(A) - 1.0}]
     set north [expr {$y(D) + $m2_finger + 1.0}]

@@ -74,12 +74,6 @@ DEVICES = {
         "XRCHOKEN": ("GB GN VSS", "rhigh", "0.5u", "6.2u", None),
         "XTIE3": ("VSS VSS", "ptap1", "1u", "1u", None),
         **BIAS,
-        **{f"XCW{name}{half}": (f"{a}{half} {b if b in ('VSS', 'CASC') else b + half}", "cparasitic", None, None, None)
-           for half in "PN"
-           for name, a, b in (("GS", "G", "S"), ("G", "G", "VSS"), ("GX", "G", "X"), ("SX", "S", "X"),
-                              ("S", "S", "VSS"), ("DX", "D", "X"), ("D", "D", "VSS"), ("DC", "D", "CASC"),
-                              ("X", "X", "VSS"))},
-        "XCWCASC": ("CASC VSS", "cparasitic", None, None, None),
     },
     "output_match": {
         "XCD1": ("D RFOUT", "cap_cmim", "13.7u", "13.7u", None),
@@ -213,10 +207,7 @@ def test_number_suffixes():
     assert number("2meg") == pytest.approx(2e6, rel=1e-12)
 
 
-def test_halves_carry_equal_wire_loads(netlists):
-    _, devices = netlists["lna_core_diff"]
-    loads = {name: parameters["c"] for name, (_, model, parameters) in devices.items() if model == "cparasitic"}
-    halves = {half: {name[:-1]: value for name, value in loads.items() if name.endswith(half) and name != "XCWCASC"}
-              for half in "PN"}
-    assert halves["P"] == halves["N"]
-    assert sum(halves["P"].values()) == pytest.approx(80e-15, rel=1e-9)
+@pytest.mark.parametrize("cell", ["lna_core", "lna_core_diff"])
+def test_drawn_cores_carry_no_wire_loads(netlists, cell):
+    _, devices = netlists[cell]
+    assert not [name for name, (_, model, _) in devices.items() if model == "cparasitic"]

@@ -460,139 +460,4 @@ l=1e-6
 }
 C {devices/lab_pin.sym} 660 230 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 290 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {Estimated from lna_core's extraction, one set a half.
-They leave the schematic once the core is drawn.} -820 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -780 560 0 0 {name=CWGSP
-model=cparasitic
-C=9f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -780 530 0 0 {name=l87 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -780 590 0 0 {name=l88 sig_type=std_logic lab=SP}
-C {sg13g2_pr/cap_cpara.sym} -700 560 0 0 {name=CWGP
-model=cparasitic
-C=12f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -700 530 0 0 {name=l89 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -700 590 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -620 560 0 0 {name=CWGXP
-model=cparasitic
-C=2.6f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -620 530 0 0 {name=l91 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} -620 590 0 0 {name=l92 sig_type=std_logic lab=XP}
-C {sg13g2_pr/cap_cpara.sym} -540 560 0 0 {name=CWSXP
-model=cparasitic
-C=24f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -540 530 0 0 {name=l93 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} -540 590 0 0 {name=l94 sig_type=std_logic lab=XP}
-C {sg13g2_pr/cap_cpara.sym} -460 560 0 0 {name=CWSP
-model=cparasitic
-C=7f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -460 530 0 0 {name=l95 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} -460 590 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -380 560 0 0 {name=CWDXP
-model=cparasitic
-C=13f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -380 530 0 0 {name=l97 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -380 590 0 0 {name=l98 sig_type=std_logic lab=XP}
-C {sg13g2_pr/cap_cpara.sym} -300 560 0 0 {name=CWDP
-model=cparasitic
-C=4.4f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -300 530 0 0 {name=l99 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -300 590 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -220 560 0 0 {name=CWDCP
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -220 530 0 0 {name=l101 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} -220 590 0 0 {name=l102 sig_type=std_logic lab=CASC}
-C {sg13g2_pr/cap_cpara.sym} -140 560 0 0 {name=CWXP
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -140 530 0 0 {name=l103 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} -140 590 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -780 720 0 0 {name=CWGSN
-model=cparasitic
-C=9f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -780 690 0 0 {name=l105 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} -780 750 0 0 {name=l106 sig_type=std_logic lab=SN}
-C {sg13g2_pr/cap_cpara.sym} -700 720 0 0 {name=CWGN
-model=cparasitic
-C=12f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -700 690 0 0 {name=l107 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} -700 750 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -620 720 0 0 {name=CWGXN
-model=cparasitic
-C=2.6f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -620 690 0 0 {name=l109 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} -620 750 0 0 {name=l110 sig_type=std_logic lab=XN}
-C {sg13g2_pr/cap_cpara.sym} -540 720 0 0 {name=CWSXN
-model=cparasitic
-C=24f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -540 690 0 0 {name=l111 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} -540 750 0 0 {name=l112 sig_type=std_logic lab=XN}
-C {sg13g2_pr/cap_cpara.sym} -460 720 0 0 {name=CWSN
-model=cparasitic
-C=7f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -460 690 0 0 {name=l113 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} -460 750 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -380 720 0 0 {name=CWDXN
-model=cparasitic
-C=13f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -380 690 0 0 {name=l115 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -380 750 0 0 {name=l116 sig_type=std_logic lab=XN}
-C {sg13g2_pr/cap_cpara.sym} -300 720 0 0 {name=CWDN
-model=cparasitic
-C=4.4f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -300 690 0 0 {name=l117 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -300 750 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -220 720 0 0 {name=CWDCN
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -220 690 0 0 {name=l119 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} -220 750 0 0 {name=l120 sig_type=std_logic lab=CASC}
-C {sg13g2_pr/cap_cpara.sym} -140 720 0 0 {name=CWXN
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -140 690 0 0 {name=l121 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} -140 750 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {CASC runs to both halves} -60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -20 560 0 0 {name=CWCASC
-model=cparasitic
-C=24f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 530 0 0 {name=l123 sig_type=std_logic lab=CASC}
-C {devices/lab_pin.sym} -20 590 0 0 {name=l124 sig_type=std_logic lab=VSS}
