@@ -55,8 +55,9 @@ build/layout/%.gds: layout/%.tcl layout/core.tcl layout/shapes.tcl layout/rhigh_
 layout: $(LAYOUTS)
 
 # The PNG is committed, so it is remade only on request.
-plot: build/layout/lna_core.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+plot: $(LAYOUTS)
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_core_diff.gds doc/lna_core_diff_rf.png --window 58 0 106 40
 
 # GM/ID TABLES
 # The build makes its own copy, which sign-off compares with the committed tables;

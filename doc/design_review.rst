@@ -146,7 +146,7 @@ Crossings
 sarwi_diff
 ----------
 
-The plan of sarwi_diff was reviewed before its schematic was drawn. The findings below are D15 to D18 of that review, with D9 read again for the smaller supply bank and two findings of our own from the first differential runs (D19, D20). Runs named ``sign-off`` here come from ``signoff run signoff/sarwi_diff.toml``, on the schematic, since the differential core is not drawn yet. The schematic is drawn in the form that is extracted: M1P, M1N, M2P, M2N, MB and MR as repeated single fingers with pre_layout=0, and wire loads estimated from lna_core's extraction. Every figure in this section is schematic unless it names sarwi's extraction.
+The plan of sarwi_diff was reviewed before its schematic was drawn. The findings below are D15 to D18 of that review, with D9 read again for the smaller supply bank and two findings of our own from the first differential runs (D19, D20) and one from its drawn core (D21). The schematic was drawn in the form that is extracted: M1P, M1N, M2P, M2N, MB and MR as repeated single fingers with pre_layout=0, and until the core was drawn, wire loads estimated from lna_core's extraction. Runs named ``sign-off`` here come from ``signoff run signoff/sarwi_diff.toml`` on the extracted core (D15 and D16 close there), and the figures of D17 to D20 were taken on the schematic before the layout.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +161,12 @@ The plan of sarwi_diff was reviewed before its schematic was drawn. The findings
      - high
      - The kit draws each instance's channel length with a sigma that does not shrink with area, so one ng=35 instance a side would leave the halves about 5% apart in current, and the balance row was expected near 30 dB.
      - M1P, M1N, M2P, M2N, MB and MR are repeated single fingers, as they are extracted.
-     - ``make balance_forms``, worst balance at tt: one instance a device 48.9 dB of 20 samples and 46.9 dB of 100, repeated fingers 55.1 dB of 20 and 52.2 dB of 100. No sample of either form falls under 30 dB. The halves' currents differ by 4.35% sigma in the one-instance form and 2.05% (``make power_samples``) in the repeated one, as predicted, but the gain of an inductively degenerated stage with a matched input is set by Ls and Ct more than by gm, so the balance follows the current far less than the estimate of 2 / imbalance. The one-instance form also detunes the match (Sdd11 in band -13.4 to -12.2 dB against -23.4 to -20.3 dB). Closing with the extraction is left to the drawn core.
+     - ``make balance_forms``, worst balance at tt: one instance a device 48.9 dB of 20 samples and 46.9 dB of 100, repeated fingers 55.1 dB of 20 and 52.2 dB of 100. No sample of either form falls under 30 dB. The halves' currents differ by 4.35% sigma in the one-instance form and 2.05% (``make power_samples``) in the repeated one, as predicted, but the gain of an inductively degenerated stage with a matched input is set by Ls and Ct more than by gm, so the balance follows the current far less than the estimate of 2 / imbalance. The one-instance form also detunes the match (Sdd11 in band -13.4 to -12.2 dB against -23.4 to -20.3 dB). Closed on the drawn core: sign-off, worst balance of 20 extracted samples at tt 54.5 dB (sample 18), and ``make forms_diff`` gives the worst of 20 extracted samples as 53.1 to 55.0 dB over the five corners, against 54.2 to 55.4 dB on the schematic. The drawn core is a cross-quad whose P and N wiring mirror each other, and its extracted wiring capacitance differs between the halves by 0.3% on G and S and 1% on D, so the layout adds about 74 dB of conversion without mismatch and the balance stays set by the match. The review's estimate of about 36 dB did not allow for that.
    * - D16
      - medium
      - The budgets were sarwi's extracted figures, while a schematic with one instance a device gives about 2 dB less gain and 1 dB more noise.
      - The schematic is drawn in the extracted form (D15) with wire loads inside the core taken from lna_core's extraction (G to S 9 fF, G to VSS 12 fF, S to X 24 fF, D to X 13 fF and smaller, 80 fF a half, and 24 fF on CASC).
-     - ``make forms`` on sarwi's own core, repeated form less extraction at the five corners: S21 -0.11 to +0.21 dB, S11 in band +0.69 to +1.98 dB, NF -0.05 to -0.02 dB. The extracted figures remain the ones signed off once the differential core is drawn.
+     - ``make forms`` on sarwi's own core, repeated form less extraction at the five corners: S21 -0.11 to +0.21 dB, S11 in band +0.69 to +1.98 dB, NF -0.05 to -0.02 dB. On sarwi_diff's drawn core (``make forms_diff``, schematic with its 19 wire loads less extraction at the five corners): Sdd21 -0.28 to +0.27 dB, Sdd11 in band +0.11 to +1.49 dB, NF -0.05 to -0.02 dB, match centre -5 to +10 MHz. The match centre moved from 2.430 to 2.435 GHz at tt, so the gate inductors were kept. The extracted figures are the ones signed off.
    * - D17
      - medium
      - On a symmetric schematic Scd21 is exactly zero, where db() stops the run and voids every figure of the sp bench.
@@ -192,7 +192,14 @@ The plan of sarwi_diff was reviewed before its schematic was drawn. The findings
      - The 140 single RF fingers make every transient about four times slower than sarwi's extracted core: the tone bench took 7.5 min of CPU at tt and the two-tone bench 16 min. A first sign-off run beside other simulations left all five two-tone runs unfinished at signoff's 30-minute limit.
      - The tone bench takes steps of up to 4 ps and the two-tone bench of up to 2 ps, with its reltol kept at 1e-5.
      - At tt: gain 13.548 dB at 4 ps against 13.547 dB at 1 ps; IIP3 -6.391 dBm at 2 ps against -6.384 dBm at 1 ps. A 3 ns run takes 3128 steps at 1 ps and 1632 at 2 ps.
+   * - D21
+     - medium
+     - Wire resistance, which the sign-off does not extract, cost the first drawing of lna_core_diff up to 1.74 dB of Sdd21 (ff_cold) and 0.54 dB of NF, and Sdd11 in band rose to -11.9 dB at ss_hot_bcs (``make wire_resistance VERSION=sarwi_diff``). The S and G lines down to C_EXT and the D pin lines were 0.34 to 0.6 um wide and carried each half's whole current.
+     - The S descent is 1.5 um wide, the G line and its descent 1.5 to 2.2 um, and the D lines widen toward the axis under row A and the ring. The crossing lanes in the middle column stay 0.34 um wide at a 0.7 um pitch.
+     - ``make wire_resistance VERSION=sarwi_diff`` after the change, rc less c over the five corners: Sdd21 -1.05 to -0.20 dB, NF +0.23 to +0.34 dB, Sdd11 in band at worst -13.6 dB (ss_hot_bcs), worst balance of 20 samples at tt 47.5 dB against 54.5 dB. Every row keeps its margin; the figures signed off stay the capacitance-only ones.
 
-``make crossings_diff`` runs sarwi_diff's rows on its schematic at the seven crossings of sarwi's ``make crossings``, without the two-tone and tone benches. Every row held, so no case was added as a row. The worst figures were Sdd21 12.29 dB, NF 2.95 dB and K of the differential mode 5.94 (ff, 85 C, 1.08 V, bcs), Sdd11 in band -14.3 dB (ff, -40 C, wcs), Sdd12 -35.0 dB, supply rejection 40.1 dB, K of the common mode 18.2, start-up settling 18.7 us and node A's peak 1.48 V (ss, -40 C, bcs). The least operating margin was 60 mV (MB, ff, 85 C, 1.08 V, bcs) at the crossings and 72 mV (MB, ss_hot_bcs) at the five corners.
+``make crossings_diff`` runs sarwi_diff's rows on its extracted core at the seven crossings of sarwi's ``make crossings``, without the two-tone and tone benches (``records/crossings_diff.txt``). Every row held, so no case was added as a row. The worst figures were Sdd21 12.10 dB (ff, 85 C, 1.08 V, wcs), NF 3.00 dB, K of the differential mode 5.57 and of the common mode 16.8 (ff, 85 C, 1.08 V, bcs), Sdd11 in band -14.9 dB (ff, -40 C, wcs), Sdd12 -34.4 dB (ff, 85 C, 1.08 V), supply rejection 40.1 dB, start-up settling 18.7 us and node A's peak 1.47 V (ss, -40 C, bcs). The least operating margin was 60 mV (MB, ff, 85 C, 1.08 V, bcs) at the crossings and 72 mV (MB, ss_hot_bcs) at the five corners, on extracted nets less schematic VDSAT.
+
+Before the layout, ``make crossings_diff`` ran sarwi_diff's rows on its schematic at the seven crossings of sarwi's ``make crossings``, without the two-tone and tone benches. Every row held, so no case was added as a row. The worst figures were Sdd21 12.29 dB, NF 2.95 dB and K of the differential mode 5.94 (ff, 85 C, 1.08 V, bcs), Sdd11 in band -14.3 dB (ff, -40 C, wcs), Sdd12 -35.0 dB, supply rejection 40.1 dB, K of the common mode 18.2, start-up settling 18.7 us and node A's peak 1.48 V (ss, -40 C, bcs). The least operating margin was 60 mV (MB, ff, 85 C, 1.08 V, bcs) at the crossings and 72 mV (MB, ss_hot_bcs) at the five corners.
 
 ``make coupling_sweep`` holds the halves of Ls and Ld and sweeps their coupling from 0.3 to 0.7. Sdd21 is greatest near k = 0.5 to 0.6 and falls to 11.51 dB at tt and 9.81 dB at ss_hot_bcs at k = 0.3, NF moves by at most 0.012 dB, Sdd11 in band is at worst -13.3 dB (k = 0.3, ss_hot_bcs), and K of the common mode is at least 12.4. A centre-tap return of Ls of up to 1 nH leaves the differential mode unchanged and lowers Scc21 from -5.2 to -8.3 dB at tt. Every swept point meets its row, but Sdd21 needs the spiral's k known to about 0.1.

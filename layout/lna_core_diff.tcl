@@ -247,9 +247,12 @@ proc half {half side} {
         set at(level,$net$half) [list $l1 $l2]
     }
 
-    # D down to the pin on the south edge
+    # D down to the pin on the south edge, widened toward the axis under row A, where no other
+    # lane runs, and again under the ring
     set lane $at(lane,D$half)
     shapes::rect m3 [expr {$lane - $lane_half}] 0 [expr {$lane + $lane_half}] [expr {$middle_a + 0.5}]
+    span m3 [expr {$lane + $side * $lane_half}] [expr {$y(A) - 2.4}] [side_x $side 0.6] [expr {$y(A) + 0.3}]
+    span m3 [side_x $side 4.0] 0 [side_x $side 0.6] [expr {$y(A) - 2.4}]
     shapes::pin D$half m3 [expr {$lane - $lane_half}] 0 [expr {$lane + $lane_half}] 1.0
 }
 
@@ -331,16 +334,22 @@ proc cext_half {half side} {
     set gy2 [expr {$gy1 + 0.34}]
     set choke_pad [side_x $side [expr {$cext_offset + $plate + 1.0 + 2.2 + 0.4}]]
     span m2 $far $gy1 $choke_pad $gy2
-    shapes::rect m2 [expr {$gc - 0.3}] $g1 [expr {$gc + 0.3}] $gy2
+    shapes::rect m2 [expr {$gc - 1.1}] $g1 [expr {$gc + 1.1}] $gy2
     set at(g_line,$half) [list $gy1 $gy2]
 
-    # S from the strap out and down to the bridge
+    # S from the strap out and down to the bridge, 1.5 um wide to keep its resistance low
     lassign [ends ${half}B S$half strap] near far
     set middle [expr {([shapes::get ${half}B y1] + [shapes::get ${half}B y2]) / 2.0}]
     set sx [side_x $side [expr {$cext_offset + $plate - 0.3}]]
-    span m2 $far [expr {$middle - 0.5}] [expr {$sx + $side * 0.17}] [expr {$middle + 0.5}]
-    shapes::via m2 m3 [expr {$sx - 0.17}] [expr {$middle - 0.5}] [expr {$sx + 0.17}] [expr {$middle + 0.5}]
-    shapes::rect m3 [expr {$sx - 0.17}] $s1 [expr {$sx + 0.17}] [expr {$middle + 0.5}]
+    set stub1 [expr {[shapes::get ${half}B y1] + 0.4}]
+    set stub2 [expr {$middle + 0.5}]
+    span m2 $far $stub1 [expr {$sx + $side * 0.75}] $stub2
+    shapes::via m2 m3 [expr {$sx - 0.75}] $stub1 [expr {$sx + 0.75}] $stub2
+    shapes::rect m3 [expr {$sx - 0.75}] $s1 [expr {$sx + 0.75}] $stub2
+
+    # G widened between the group and the stack, clear of the S stub below it
+    span m2 [expr {$far + $side * 0.3}] [expr {$stub2 + 0.4}] $gc $gy2
+    span m2 $choke_pad [expr {$gy1 - 0.08}] $gc [expr {$gy2 + 0.08}]
 
     cext_mim C_EXT$half $cx $cy $at(s_bridge) [list [expr {$gc + $side * 0.63}] $g1 $g2] G$half S$half $side
 }

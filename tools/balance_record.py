@@ -52,30 +52,24 @@ def limits(path=LIMITS):
 
 # D15: BALANCE IN BOTH DEVICE FORMS
 
-def one_instance_config(store):
-    if not SCHEMATIC.is_file():
-        raise RecordError(f"{SCHEMATIC.relative_to(ROOT)} is missing (make netlists)")
+def one_instance_config(store, source):
     try:
-        text = netlist_forms.merge(SCHEMATIC.read_text(), list(REPEATED))
+        text = netlist_forms.merge(source.read_text(), list(REPEATED))
     except (ValueError, netlist_forms.FormError) as error:
-        raise RecordError(f"{SCHEMATIC.relative_to(ROOT)}: {error}") from None
+        raise RecordError(f"{source}: {error}") from None
     netlist = store / f"{CELL}_one_instance.spice"
-    netlist.write_text(f"* made by {COMMAND} forms from build/xschem/{CELL}.spice\n" + text)
+    netlist.write_text(f"* made by {COMMAND} forms from {source.relative_to(ROOT)}\n" + text)
     config = store / "sarwi_diff_one_instance.toml"
     config.write_text(forms_record.scratch_config("sarwi_diff", CELL, netlist.relative_to(ROOT),
                                                   (("sp", "bench/diff/sp.sp"),)))
     return config
 
 
-def schematic_loads():
-    try:
-        core = netlist_forms.read_subcircuit(forms_record.core_text(SCHEMATIC, CELL))
-    except ValueError as error:
-        raise RecordError(f"{SCHEMATIC.relative_to(ROOT)}: {error}") from None
-    loads = sorted(device.name for device in core.devices() if device.model == netlist_forms.LOAD_MODEL)
-    if not loads:
-        raise RecordError(f"{SCHEMATIC.relative_to(ROOT)}: no wire loads")
-    return loads
+def schematic_config(store):
+    """The schematic as it stood before the layout: the repeated form with its estimated wire loads."""
+    design = forms_record.DESIGNS["sarwi_diff"]
+    config = forms_record.scratch_netlist(store, design)
+    return config, store / f"{design.cell}_{design.tag}.spice", sorted(load[0] for load in design.loads)
 
 
 def check_form(runs, one_instance, loads):
@@ -133,8 +127,8 @@ def forms():
         shutil.rmtree(store)
     store.mkdir(parents=True)
 
-    configs = {"one instance": one_instance_config(store), "repeated": SHIPPED}
-    loads = schematic_loads()
+    repeated, netlist, loads = schematic_config(store)
+    configs = {"one instance": one_instance_config(store, netlist), "repeated": repeated}
     results = {}
     for form in FORMS:
         for count in COUNTS:
@@ -149,8 +143,8 @@ def forms():
         f"Made by {COMMAND} forms.",
         "",
         "Balance is the sp bench's conversion_db at 2.44 GHz (Sdd21 over Scd21), over mismatch at tt, against",
-        f"the balance row's {rows['balance']:g} dB. The repeated form is the shipped schematic, simulated through",
-        "signoff/sarwi_diff.toml, with M1P, M1N, M2P and M2N as 35 single-finger rfmode=1 instances each and",
+        f"the balance row's {rows['balance']:g} dB. The repeated form is the schematic as it stood before the core",
+        "was drawn (tools/forms_record.py), with M1P, M1N, M2P and M2N as 35 single-finger rfmode=1 instances each and",
         "MB and MR as 5 and 7, all at pre_layout=0. The one-instance form is the same netlist with each of",
         "them merged into one instance of ng = count (tools/netlist_forms.py merge) at the kit's default",
         f"pre_layout, with the same {len(loads)} wire loads. Each form and count is one signoff sim run of sp at tt.",

@@ -50,7 +50,7 @@ Three planted faults, each a patch in `tests/faults/` that signoff applies to a 
 
 ## Layout
 
-The core `lna_core` is drawn in Magic by `layout/lna_core.tcl`, with its sizes and placements in tables at the top of the script and the drawing procedures in `layout/shapes.tcl`. `make layout` runs Magic in batch, and `layout/rhigh_layers.py` then adds the rhigh layers that Magic leaves out of the GDS (EXTBlock, nSD and pSD over each resistor). `make plot` redraws the picture below.
+The core `lna_core` is drawn in Magic by `layout/lna_core.tcl`, with its sizes and placements in tables at the top of the script and the drawing procedures in `layout/shapes.tcl`. `make layout` runs Magic in batch, and `layout/rhigh_layers.py` then adds the rhigh layers that Magic leaves out of the GDS (EXTBlock, nSD and pSD over each resistor). `make plot` redraws the pictures of both cores.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -81,7 +81,7 @@ The supply and the reference may come up in any order. The start-up bench runs t
 
 ## sarwi_diff
 
-sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion receiver whose mixer is differential. It mirrors sarwi's half circuit about a virtual ground: each half has sarwi's M1, M2, C_ext and output match, Ls and Ld are each one centre-tapped inductor, and one bias serves both halves. The core is not drawn yet, so every figure below is schematic. The schematic is drawn in the form that signoff simulates after extraction, with M1P, M1N, M2P, M2N, MB and MR as repeated single fingers at pre_layout=0 and the core's wire loads estimated from lna_core's extraction.
+sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion receiver whose mixer is differential. It mirrors sarwi's half circuit about a virtual ground: each half has sarwi's M1, M2, C_ext and output match, Ls and Ld are each one centre-tapped inductor, and one bias serves both halves. The core lna_core_diff is drawn, and every row is signed off on its extraction. Its schematic has M1P, M1N, M2P, M2N, MB and MR as repeated single fingers at pre_layout=0, the form in which signoff simulates the extracted devices.
 
 ```
                               VDD (18.8 pF bank)
@@ -111,40 +111,74 @@ sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion 
 
 ### Results
 
-Figures from `signoff run signoff/sarwi_diff.toml`, tagged schematic, worst over the five corners of sarwi. Mismatch rows take 20 fixed-seed samples at tt. Ports are 50 ohm a side, 100 ohm differential. The run ends SIGNOFF OPEN, because the model's agreement waits for the differential model (`signoff/pending`).
+Figures from `signoff run signoff/sarwi_diff.toml`, in which every row simulates the extracted core (tagged extracted) around the output match's schematic, worst over the five corners of sarwi. Signoff prints these rows as "met on the schematic", because the output match, which is not drawn, enters as its schematic, as for sarwi. Mismatch rows take 20 fixed-seed samples at tt. Ports are 50 ohm a side, 100 ohm differential. The run ends SIGNOFF OPEN, because the model's agreement waits for the differential model (`signoff/pending`). The schematic column is the previous sign-off, on the schematic as it stood before the layout with 19 estimated wire loads in the core. `make forms_diff` reruns Sdd21, NF, Sdd11 and the balance in both forms side by side at the five corners (`records/forms_sarwi_diff.txt`).
 
-| Figure | Limit | tt, schematic | Worst, schematic | Where |
+| Figure | Limit | tt, extracted | Worst, extracted | Where | tt, schematic |
+|---|---|---|---|---|---|
+| Sdd21 at 2.44 GHz | at least 9 dB | 13.34 dB | 12.26 dB | ss_hot | 13.41 dB |
+| NF at 2.44 GHz, 100 ohm source | at most 5.0 dB (stretch 4.0 dB at tt) | 2.51 dB | 3.00 dB | ss_hot_bcs | 2.47 dB |
+| Sdd11, 2.400 to 2.4835 GHz | at most -9 dB | -22.3 dB | -16.2 dB | ss_hot_bcs | -22.2 dB |
+| IIP3, two differential tones at -35 dBm a tone | at least -18 dBm | -6.67 dBm | -6.67 dBm | tt | -6.52 dBm |
+| Sdd12 at 2.44 GHz | at most -30 dB | -35.7 dB | -35.4 dB | ss_hot_bcs | -36.5 dB |
+| Supply tone at either output, 1 to 100 MHz | at least 30 dB below 10 mV | 40.9 dB | 40.1 dB | ss_hot | 40.9 dB |
+| Rollett K, differential mode, 0.1 to 10 GHz | above 1 | 6.25 | 5.76 | ff_cold | 6.64 |
+| \|Delta\|, differential mode | below 1 | 0.995 | 0.996 | ss_cold | 0.995 |
+| Rollett K, common mode | above 1 | 20.2 | 17.0 | ff_cold | 21.9 |
+| \|Delta\|, common mode | below 1 | 0.995 | 0.997 | ss_cold | 0.995 |
+| Gain of a -35 dBm tone (transient) | at least 9 dB | 13.35 dB | 12.26 dB | ss_hot | 13.42 dB |
+| Total power | at most 2.0 mW (stretch 1.8 mW) | 1.786 mW | | tt only | 1.786 mW |
+| Bias settling after power-up | at most 30 us | 13.1 us | 19.6 us | ss_cold | 13.1 us |
+| Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.31 V | 1.51 V | ss_cold | 1.31 V |
+| Balance Sdd21 over Scd21 over mismatch | at least 30 dB | 73.8 dB without mismatch | 54.5 dB | tt, sample 18 | 55.1 dB |
+| Sdd21, NF and Sdd11 over mismatch | as above | | 13.04 dB, 2.56 dB, -20.9 dB | tt | 12.90 dB, 2.55 dB, -21.3 dB |
+| Model against transistors, Sdd21 | within 1 dB | | not built | | |
+
+Both stretch rows are met on the extracted core. Sdd22 is not a row and reaches -9.2 dB at ff_cold and -10.6 dB at ss_hot, as sarwi's S22 does. The match centre sits at 2.425 GHz at tt on the extraction against 2.430 GHz on the schematic, and Sdd11 in band is -16.4 dB at ss_cold and -16.2 dB at ss_hot_bcs, so the gate inductors were left at 10.65 nH, which keep the two extreme corners balanced. Without mismatch the extracted core still converts 73.8 dB under Sdd21 into the common mode, which is the asymmetry that the drawing leaves (see Layout below). The planted slip of the N half's gate inductor landing on GP cancels Sdd21 at every corner and is caught by the sdd21 row.
+
+The sign-off extracts the core with capacitance only. `make wire_resistance VERSION=sarwi_diff` reruns sp and noise with wire resistance extracted as well (`records/wire_resistance_sarwi_diff.txt`, tagged extracted with resistance beside the sign-off's extraction):
+
+| Corner | Sdd21 c / rc (dB) | Sdd11 in band c / rc (dB) | Sdd22 c / rc (dB) | NF c / rc (dB) |
 |---|---|---|---|---|
-| Sdd21 at 2.44 GHz | at least 9 dB | 13.41 dB | 12.53 dB | ss_hot |
-| NF at 2.44 GHz, 100 ohm source | at most 5.0 dB (stretch 4.0 dB at tt) | 2.47 dB | 2.95 dB | ss_hot_bcs |
-| Sdd11, 2.400 to 2.4835 GHz | at most -9 dB | -22.2 dB | -15.2 dB | ss_hot_bcs |
-| IIP3, two differential tones at -35 dBm a tone | at least -18 dBm | -6.52 dBm | -6.52 dBm | tt |
-| Sdd12 at 2.44 GHz | at most -30 dB | -36.5 dB | -36.1 dB | ss_hot |
-| Supply tone at either output, 1 to 100 MHz | at least 30 dB below 10 mV | 40.9 dB | 40.1 dB | ss_hot |
-| Rollett K, differential mode, 0.1 to 10 GHz | above 1 | 6.64 | 6.39 | ss_hot_bcs |
-| \|Delta\|, differential mode | below 1 | 0.995 | 0.996 | ss_cold |
-| Rollett K, common mode | above 1 | 21.9 | 18.8 | ff_cold |
-| \|Delta\|, common mode | below 1 | 0.995 | 0.996 | ss_cold |
-| Gain of a -35 dBm tone (transient) | at least 9 dB | 13.42 dB | 12.53 dB | ss_hot |
-| Total power | at most 2.0 mW (stretch 1.8 mW) | 1.786 mW | | tt only |
-| Bias settling after power-up | at most 30 us | 13.1 us | 19.6 us | ss_cold |
-| Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.31 V | 1.51 V | ss_cold |
-| Balance Sdd21 over Scd21 over mismatch | at least 30 dB | | 55.1 dB | tt, sample 18 |
-| Sdd21, NF and Sdd11 over mismatch | as above | | 12.90 dB, 2.55 dB, -21.3 dB | tt |
-| Model against transistors, Sdd21 | within 1 dB | | not built | |
+| tt | 13.34 / 12.73 | -22.3 / -20.8 | -22.5 / -16.5 | 2.51 / 2.80 |
+| ss_cold | 13.56 / 13.22 | -16.4 / -19.0 | -10.7 / -13.5 | 1.95 / 2.18 |
+| ss_hot | 12.26 / 12.06 | -21.0 / -24.6 | -10.6 / -13.8 | 2.93 / 3.20 |
+| ss_hot_bcs | 12.76 / 11.85 | -16.2 / -13.6 | -12.0 / -8.3 | 3.00 / 3.34 |
+| ff_cold | 13.57 / 12.52 | -22.9 / -18.8 | -9.3 / -7.1 | 2.02 / 2.32 |
 
-Both stretch rows are met on the schematic. Sdd22 is not a row and reaches -7.2 dB at ff_cold and -8.8 dB at ss_hot_bcs, as sarwi's S22 does. The planted slip of the N half's gate inductor landing on GP cancels Sdd21 at every corner and is caught by the sdd21 row.
+The worst balance of 20 samples at tt is 54.5 dB with capacitance only and 47.5 dB with wire resistance. Every row keeps its margin. The losses are about twice sarwi's, because each half's groups are joined through 0.34 um lanes in the middle column. The first drawing lost twice as much again, until its source, gate and drain lines outside the lanes were widened (design review D21).
+
+### Layout
+
+lna_core_diff is drawn in Magic by `layout/lna_core_diff.tcl`, which shares its drawing procedures (bias row, PMOS copy, resistors, C_ext, MIM row, channel and bank) with lna_core's script in `layout/core.tcl`. `make plot` redraws both pictures below.
+
+![lna_core_diff layout](doc/lna_core_diff_layout.png)
+
+![lna_core_diff RF block](doc/lna_core_diff_rf.png)
+
+The RF block is a cross-quad on the vertical axis of the core. Each of M1P, M1N, M2P and M2N is split into a group of 17 fingers and one of 18. Rows A (M2) and B (M1) hold the 17-finger groups, P west and N east, and rows C (M1) and D (M2) the 18-finger groups, N west and P east, so the two halves share one centroid and mirroring the block about the axis exchanges P and N. Every group has a dummy at each end. G, S, X and D of a half leave its lower groups toward the axis, rise on Metal3 in the middle column at 0.65, 1.35, 2.05 and 2.75 um from the axis, and cross to the upper groups on the other side, P on Metal2 and N on Metal4. That layer is the only difference between the halves. CASC joins bridges south and north of the block on the axis. C_EXTP and C_EXTN sit under their lower groups with the G and S pins on the south edge, DP and DN leave straight down their lanes, and the chokes stand beside the block. MB under MR is centred on the axis above the block, CCASC over them, CREF over the bias row to the west and CVC over the PMOS copy and the resistors to the east. The bank takes two rows of 50 um MIMs.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core size | 160.2 x 170.3 um (27282 um2), 0.44 of twice lna_core's 31095 um2 | `signoff run signoff/lna_core_diff.toml` |
+| DRC in the kit's KLayout deck | 0 errors | same |
+| LVS | matched | same |
+| Sdd21 at 2.44 GHz, extracted, over the five corners | 12.26 dB (ss_hot) to 13.57 dB (ss_cold) | same |
+| Wiring capacitance of the halves, extracted (P and N) | G 21.51 and 21.45 fF, S 41.05 and 40.95 fF, X 47.62 and 47.40 fF, D 26.02 and 25.76 fF | netlist of the same run, every wire capacitor on the net summed |
+| LU.b and wide-metal spaces, own script | 0 violations | `make rules` |
+
+A planted slip in the layout, the X lines of each half typed onto the lane of S, shorts each cascode node to its source and is caught by LVS (`tests/faults/x_on_s_lane.patch`).
 
 Records outside CI, each a make target whose output is committed under `records/`:
 
 | Target | Record |
 |---|---|
-| `make balance_forms` | worst balance of 20 and 100 samples, one instance a device (48.9 and 46.9 dB) against repeated fingers (55.1 and 52.2 dB) |
-| `make power_samples` | power over 100 samples at tt: 1.790 mW mean, sigma 0.078 mW, 54 of 100 under 1.8 mW |
+| `make balance_forms` | worst balance of 20 and 100 samples on the schematic before the layout, one instance a device (48.9 and 46.9 dB) against repeated fingers (55.1 and 52.2 dB) |
+| `make power_samples` | power over 100 samples at tt on the schematic before the layout: 1.790 mW mean, sigma 0.078 mW, 54 of 100 under 1.8 mW |
 | `make forms` | sarwi's own core in the repeated-finger form against its extraction: S21 within 0.21 dB, NF within 0.05 dB |
 | `make feed_sweep_diff` | supply feed from 0.3 to 2 nH: the differential mode does not move, Scc21 moves by 2.9 dB |
 | `make coupling_sweep` | k of Ls and Ld from 0.3 to 0.7, Ls's centre-tap return from 0 to 1 nH: Sdd21 at least 9.81 dB (k = 0.3, ss_hot_bcs) |
-| `make crossings_diff` | every row held at sarwi's seven crossings, least operating margin 60 mV (MB, ff, 85 C, 1.08 V, bcs) |
+| `make forms_diff` | the schematic with its estimated wire loads against the extraction at the five corners: Sdd21 within 0.28 dB, NF within 0.05 dB, worst balance of 20 samples 53.1 to 55.0 dB extracted |
+| `make crossings_diff` | every row held on the extraction at sarwi's seven crossings, least operating margin 60 mV (MB, ff, 85 C, 1.08 V, bcs) |
 
 `python3 -m sizing.differential` prints the sizing calculation of both half circuits (model).
 
@@ -169,15 +203,16 @@ bash tools/setup.sh && make typical   # main job: builds the netlists and the la
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The whole of `.ci/run` on a fresh clone with an empty HOME took 27 min 1 s of wall time and 184 min 18 s of CPU on 8 cores in its last run, and 30 min 34 s in the run before, so it sits at the 30-minute aim of the specification. The sign-off of sarwi_diff alone took 16 min 44 s of wall time and 122 min 41 s of CPU, most of it the five two-tone runs of about 9 minutes each.
+`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `lna_core_diff.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations and `lna_core_diff.toml` end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The whole of `.ci/run` on a fresh clone with an empty HOME took 27 min 1 s of wall time before the differential core was drawn. The sign-off of sarwi_diff on its extraction took 8 min 37 s of wall time and 60 min 45 s of CPU alone on 8 cores. Its five two-tone runs take 400 to 450 s each, the tone and start-up runs 100 to 145 s, sp 8 to 12 s and noise 2 to 4 s (times of each run's folder, from the same run).
 
-`make rules` measures two of the kit's layout rules again on the drawn core: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
+`make rules` measures two of the kit's layout rules again on both drawn cores: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
 Records outside CI:
 - `make records` reruns what the design review cites: operating margins at the five corners, the schematic against the extraction, 100 mismatch samples, the noise budget, the benches with the operating-point search disabled, the two-tone slope and -45 dBm runs, and the CPU time of each bench. Each bench is simulated once by `signoff sim`, and `tools/rerun.py` reruns its deck with the edits. It took about 40 minutes before the reruns shared their runs, and has not been timed since.
 - `make crossings` runs the rows and the operating margins at seven crossings on the extraction (`records/crossings.toml`).
 - `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH (`records/feed_sweep.txt`).
-- sarwi_diff's records (`make balance_forms power_samples forms feed_sweep_diff coupling_sweep crossings_diff`) are listed in its results.
+- sarwi_diff's records (`make balance_forms power_samples forms forms_diff feed_sweep_diff coupling_sweep crossings_diff`) are listed in its results.
+- `make wire_resistance VERSION=sarwi` and `VERSION=sarwi_diff` rerun sp and noise with the core extracted with wire resistance as well, beside the sign-off's capacitance-only extraction (`records/wire_resistance_*.txt`).
 - `make linearity` sweeps the Verilog-A model from -50 to -10 dBm a tone and checks its gain against the transistors at five levels (`records/linearity.txt`, about 8 minutes).
 - `make plots` remakes the datasheet's curves from the extracted core at the five corners, the layout picture and the Pareto frontier (`records/curves.txt`, about 5 minutes).
 - `make search` runs the exhaustive sizing search, `make pareto` draws its NF-power frontier, and `make compare` sizes and simulates the twelve design points of Table I of "MOST Moderate-Weak Inversion Region as the Optimum Design Zone for CMOS 2.4-GHz CS-LNAs" (`records/compare.md`).
@@ -206,7 +241,7 @@ Records outside CI:
 | `xschem/` | leaf cells `lna_core`, `lna_core_diff` and `output_match` |
 | `spice/` | top levels `lna` and `lna_diff`, the Q = 10 inductor models (plain and centre-tapped) and the RF pad |
 | `bench/` | ngspice testbenches, the supply feed and power-up orders that every bench shares, and the post-processing; `bench/diff/` holds sarwi_diff's decks |
-| `layout/` | the core's Magic script and drawing procedures, the GDS step for rhigh and the picture script |
+| `layout/` | the cores' Magic scripts, their shared drawing procedures, the GDS step for rhigh and the picture script |
 | `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`), the sizing calculation with its differential half circuits, the search, the frontier, the twelve-point comparison and the spiral estimates |
 | `model/` | the Verilog-A model, its parameter fit from block runs and the model testbench, and the linearity sweep |
 | `tools/` | set-up, records, the rerun helper, the netlist forms, the margins tool and the layout rule script |

@@ -207,6 +207,20 @@ The twelve design points of Table I of the same paper were sized by the search o
 
 Most of the NF gap comes from M2, whose noise is about 35% higher in simulation: it runs at about 0.9 V of VDS and 0.3 V of source-to-bulk voltage, while its table is taken at 0.3 V and zero. MW1 needs Lg of 3.5 nH on this kit, because 130 fingers of Cgs and Cgd leave no room for more. The paper's optima lie at gm/ID 16 to 20 V^-1, while this search finds them at 13.5 to 15 V^-1, because M1's Cgd of about 0.5 fF/um, multiplied through the cascode node, takes much of the capacitance budget.
 
+## Wire resistance
+
+The sign-off extracts the core with capacitance only. `make wire_resistance VERSION=sarwi` reruns sp and noise at the five corners with the core extracted with wire resistance as well (965 resistors), beside the sign-off's own extraction (`records/wire_resistance_sarwi.txt`). The rc figures are tagged extracted with resistance, and the c figures are the sign-off's.
+
+| Corner | S21 c / rc (dB) | S11 in band c / rc (dB) | S22 c / rc (dB) | NF c / rc (dB) |
+|---|---|---|---|---|
+| tt | 12.38 / 11.94 | -24.1 / -23.0 | -27.2 / -17.4 | 2.52 / 2.61 |
+| ss_cold | 12.60 / 12.34 | -18.2 / -17.9 | -13.3 / -14.7 | 1.95 / 2.03 |
+| ss_hot | 11.52 / 11.30 | -24.6 / -22.9 | -12.8 / -14.6 | 2.94 / 3.01 |
+| ss_hot_bcs | 11.82 / 11.32 | -15.3 / -14.8 | -11.2 / -9.8 | 3.02 / 3.10 |
+| ff_cold | 12.53 / 12.07 | -23.2 / -22.2 | -9.4 / -9.1 | 2.02 / 2.12 |
+
+Wire resistance costs 0.22 to 0.50 dB of S21 and 0.07 to 0.10 dB of NF, and every row keeps its margin. S22 at tt loses its deep notch, since the notch needs the exact drain resistance.
+
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)

@@ -106,3 +106,12 @@ The differential currents cancel at Ld's centre tap, so the first trial dropped 
 
 ## sarwi_diff: transients four times slower than sarwi's
 The tone bench took 7.5 minutes of CPU at tt and the two-tone bench 16 minutes, against 108 s and 234 s for sarwi's extracted core. The 140 single RF fingers with their gate networks double the matrix, and every step of 1 ps costs about 15 ms (a 3 ns run: 3028 steps, 6687 iterations, half the time in device evaluation). The tone bench now takes steps of up to 4 ps, which gave the gain within 0.001 dB of a 1 ps step in a quarter of the time. The two-tone bench keeps its reltol of 1e-5 and takes steps of up to 2 ps, which gave IIP3 within 0.01 dB of a 1 ps step (-6.391 against -6.384 dBm at tt) with half the time points. A first sign-off run beside other simulations still left all five two-tone runs unfinished at signoff's 30-minute limit.
+
+## lna_core_diff: tie ring drawn over the wider groups
+The first drawing took the west edge of the RF block's tie ring from the groups of rows A and B (17 fingers), so the ring lay on the outer strips of the 18-finger groups of rows C and D. Extraction stopped because SP, SN, DP and DN were shorted to the substrate, and the kit's deck reported pSD over the outer NMOS strips (pSD.j, pSD.c1, Cnt.g2). The ring now starts 0.7 um outside the widest group, and `signoff run signoff/lna_core_diff.toml` passes DRC and LVS.
+
+## lna_core_diff: Metal3 islands of the crossing stacks
+Where an N net crosses back on Metal4, the stack down to its group's Metal2 strip was first drawn on 0.34 x 0.34 um, which leaves a Metal3 island of 0.116 um2 under the 0.144 um2 of M3.d (one error, on GN's stack). The stacks are now 0.5 um long.
+
+## lna_core_diff: narrow lines on the source, gate and drain paths
+The first drawing took S and G from row B down to C_EXT on lines 0.34 and 0.6 um wide and D to its pins on the 0.34 um lanes. Extracted with wire resistance (`make wire_resistance VERSION=sarwi_diff`), Sdd21 fell by up to 1.74 dB, NF rose by up to 0.54 dB and Sdd11 in band reached -11.9 dB at ss_hot_bcs, twice sarwi's losses. The capacitance-only sign-off showed none of it. The S descent is now 1.5 um wide, the G line 1.5 to 2.2 um, and the D lines widen under row A and the ring, which halves the losses (Sdd21 at most 1.05 dB, NF at most 0.34 dB, Sdd11 in band at worst -13.6 dB).
