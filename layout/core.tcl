@@ -1,5 +1,33 @@
 source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
+# BIAS SIZES, SHARED BY BOTH CORES
+# Bias devices in one row, gate contacts to the south. x is from the row's west end;
+# a gate on one of the strip nets is diode-connected.
+#   name  x     finger  length  strips        gate
+set bias_row {
+    Msu   0.8   1.0     1.0     {VDD ST}      IREF
+    Mn    3.8   2.0     0.13    {VSS NC}      GB
+    Mnc   5.6   1.4     0.13    {NC PG}       VC
+    Mc    7.5   0.3     0.13    {ST SC}       ST
+    Mt    8.8   4.0     0.13    {VSS MT}      GB
+    Ms    10.8  1.0     0.13    {VSS GB}      GB
+}
+set bias_links {Mn NC Mnc NC}   ;# neighbouring strips joined in Metal1
+
+# Mp1 (drains PG) and Mp2 (drains ST) interleaved on one island, two fingers a drain, with
+# the clamp Mcl on its own island west of them in the same NWell
+set pmos_finger 12.0
+set pmos_length 0.5
+set pmos_strips {VDD PG VDD ST VDD PG VDD ST VDD}
+set clamp {4.0 0.13 {IREF VSS} VC}  ;# Mcl: finger, length, strips, gate
+
+# MIM capacitors in a row under the bank, west to east: name, side, top plate net
+set mims {
+    CREF   30.0  GB
+    CCASC  30.0  CASC
+    CVC    30.0  VC
+}
+
 # CHANNEL
 # Each track runs from the westmost to the eastmost point that lands on it.
 array set reach {}

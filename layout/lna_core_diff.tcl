@@ -33,26 +33,6 @@ set mirror_pair {
     MR   7   {BD IREF}  VC   44.5
 }
 
-# Bias devices in one row, gate contacts to the south. x is from the row's west end;
-# a gate on one of the strip nets is diode-connected.
-#   name  x     finger  length  strips        gate
-set bias_row {
-    Msu   0.8   1.0     1.0     {VDD ST}      IREF
-    Mn    3.8   2.0     0.13    {VSS NC}      GB
-    Mnc   5.6   1.4     0.13    {NC PG}       VC
-    Mc    7.5   0.3     0.13    {ST SC}       ST
-    Mt    8.8   4.0     0.13    {VSS MT}      GB
-    Ms    10.8  1.0     0.13    {VSS GB}      GB
-}
-set bias_links {Mn NC Mnc NC}   ;# neighbouring strips joined in Metal1
-
-# Mp1 (drains PG) and Mp2 (drains ST) interleaved on one island, two fingers a drain, with
-# the clamp Mcl on its own island west of them in the same NWell
-set pmos_finger 12.0
-set pmos_length 0.5
-set pmos_strips {VDD PG VDD ST VDD PG VDD ST VDD}
-set clamp {4.0 0.13 {IREF VSS} VC}  ;# Mcl: finger, length, strips, gate
-
 # rhigh, 0.5 um wide, upright at its centre x y: name, length, south end net, north end net.
 # The chokes stand beside their halves, their south ends on the gate lines.
 set chokes {
@@ -66,12 +46,6 @@ set resistors {
     RCASC   5.0   VC    CASC  132.5 47.0
 }
 
-# MIM capacitors in a row under the bank, west to east: name, side, top plate net
-set mims {
-    CREF   30.0  GB
-    CCASC  30.0  CASC
-    CVC    30.0  VC
-}
 set cext_side 10.0          ;# C_EXTP and C_EXTN, G over S
 
 # Decoupling bank of 50 um MIMs in two rows on one Metal5 plate (VSS), with RDAMP under CBANK.
