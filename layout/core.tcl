@@ -28,6 +28,55 @@ set mims {
     CVC    30.0  VC
 }
 
+# CHANNEL AND BANK, SHARED BY BOTH CORES
+set tracks {MT SC GB PG IREF CASC VC ST VDD VSS}
+set mim_gap 3.8             ;# west of each MIM in the row, the room for its tab
+set bank_x 3.2              ;# west edge of the bank's plate, east of the VDD stack
+set bank_column_gaps {4.0 1.8}  ;# MIM to MIM: DAMP rises between columns 0 and 1
+set bank_row_gap 1.8        ;# keeps TopMetal1 of CBANK 2.2 um from its DAMP neighbour
+set bank_side 50.0
+
+# CELL
+proc begin_core {cell} {
+    global output tracks channel_y track_y
+    set output build/layout/$cell.magic.gds
+    drc off
+    cellname rename (UNNAMED) $cell
+    load $cell
+    snap internal
+
+    # channel
+    array set track_y {}
+    set i 0
+    foreach net $tracks {
+        set track_y($net) [expr {$channel_y + 0.6 + 1.2 * $i}]
+        incr i
+    }
+}
+
+# The MIM row from mim_x, the bank over the channel, and the channel's tracks, with the VSS track
+# tied to the bank plate's south rim
+proc bank_and_channel {mim_x} {
+    global track_y bank_x at extent
+    set bank_y [expr {$track_y(VSS) - 0.3}]
+    mim_row $mim_x [expr {$bank_y - 0.7}]
+    bank $bank_x $bank_y
+    reach IREF 0.0
+    reach VSS [expr {$at(bank_east) - 0.6}]
+    tracks
+    lassign $extent(VSS) x1 x2
+    shapes::rect via4 [expr {$x1 + 0.05}] [expr {$bank_y + 0.05}] [expr {$x2 - 0.05}] [expr {$bank_y + 0.55}]
+}
+
+proc finish_core {} {
+    global output track_y
+    shapes::pin IREF m4 0.0 [expr {$track_y(IREF) - 0.3}] 1.0 [expr {$track_y(IREF) + 0.3}]
+    select top cell
+    file mkdir [file dirname $output]
+    gds write $output
+    quit -noprompt
+}
+
 # CHANNEL
 # Each track runs from the westmost to the eastmost point that lands on it.
 array set reach {}

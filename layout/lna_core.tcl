@@ -39,7 +39,6 @@ set bank {
     CDAMP7   1       2    DAMP
     CDAMP8   2       2    DAMP
 }
-set bank_side 50.0
 set rdamp {50.0 1.0 10}     ;# RDAMP: width, length, copies (the PCell's m, stacked north)
 
 # PLACEMENT
@@ -48,26 +47,8 @@ set bias_gap 5.0            ;# from the RF block's last active edge to the bias 
 set bias_row_y 14.0         ;# bottom of the bias row's active areas
 set pmos_gap 1.5            ;# from the bias row's tie ring to the PMOS NWell
 set channel_y 28.2          ;# Metal4 tracks between the circuits and the bank
-set tracks {MT SC GB PG IREF CASC VC ST VDD VSS}
-set mim_gap 3.8             ;# west of each MIM in the row, the room for its tab
-set bank_x 3.2              ;# west edge of the bank's plate, east of the VDD stack
-set bank_column_gaps {4.0 1.8}  ;# MIM to MIM: DAMP rises between columns 0 and 1
-set bank_row_gap 1.8        ;# keeps TopMetal1 of CBANK 2.2 um from its DAMP neighbour
 
-set output build/layout/lna_core.magic.gds
-
-drc off
-cellname rename (UNNAMED) lna_core
-load lna_core
-snap internal
-
-# CHANNEL
-array set track_y {}
-set i 0
-foreach net $tracks {
-    set track_y($net) [expr {$channel_y + 0.6 + 1.2 * $i}]
-    incr i
-}
+begin_core lna_core
 
 # RF BLOCK
 # M1 over M2 in three columns (M1 and M2 halves, Mb and Mr in the middle), each island with a
@@ -278,24 +259,10 @@ foreach {name length south north x y} $resistors {
     }
 }
 
-set bank_y [expr {$track_y(VSS) - 0.3}]
-mim_row [expr {$at(rf_x_end) + 3.5}] [expr {$bank_y - 0.7}]
-bank $bank_x $bank_y
-reach IREF 0.0
-reach VSS [expr {$at(bank_east) - 0.6}]
-tracks
-
-# VSS track to the plate's south rim
-lassign $extent(VSS) x1 x2
-shapes::rect via4 [expr {$x1 + 0.05}] [expr {$bank_y + 0.05}] [expr {$x2 - 0.05}] [expr {$bank_y + 0.55}]
+bank_and_channel [expr {$at(rf_x_end) + 3.5}]
 
 # PINS
-shapes::pin IREF m4 0.0 [expr {$track_y(IREF) - 0.3}] 1.0 [expr {$track_y(IREF) + 0.3}]
 lassign $at(d_pin) d1 d2
 shapes::pin D m4 $d1 0 $d2 1.0
 
-# OUTPUT
-select top cell
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+finish_core

@@ -58,34 +58,15 @@ set bank {
     CDAMP3   0       1    DAMP
     CDAMP4   1       1    DAMP
 }
-set bank_side 50.0
 set rdamp {50.0 1.0 5}      ;# RDAMP: width, length, copies (the PCell's m, stacked north)
 
 # PLACEMENT
 set bias_origin {36.0 40.0} ;# bias row, under CREF
 set pmos_origin {106.0 41.0}    ;# clamp and PMOS copy, under CVC
 set channel_y 56.2          ;# Metal4 tracks between the circuits and the bank
-set tracks {MT SC GB PG IREF CASC VC ST VDD VSS}
 set mim_x 29.1              ;# centres CCASC on the axis
-set mim_gap 3.8             ;# west of each MIM in the row, the room for its tab
-set bank_x 3.2              ;# west edge of the bank's plate, east of the VDD stack
-set bank_column_gaps {4.0 1.8}  ;# MIM to MIM: DAMP rises between columns 0 and 1
-set bank_row_gap 1.8        ;# keeps TopMetal1 of CBANK 2.2 um from its DAMP neighbour
 
-set output build/layout/lna_core_diff.magic.gds
-
-drc off
-cellname rename (UNNAMED) lna_core_diff
-load lna_core_diff
-snap internal
-
-# CHANNEL
-array set track_y {}
-set i 0
-foreach net $tracks {
-    set track_y($net) [expr {$channel_y + 0.6 + 1.2 * $i}]
-    incr i
-}
+begin_core lna_core_diff
 
 # MIRRORED COORDINATES
 # x at a distance from the axis on one side (-1 west, 1 east)
@@ -416,22 +397,6 @@ foreach {name length south north x y} $resistors {
     riser $south $sx $sy
 }
 
-set bank_y [expr {$track_y(VSS) - 0.3}]
-mim_row $mim_x [expr {$bank_y - 0.7}]
-bank $bank_x $bank_y
-reach IREF 0.0
-reach VSS [expr {$at(bank_east) - 0.6}]
-tracks
+bank_and_channel $mim_x
 
-# VSS track to the plate's south rim
-lassign $extent(VSS) x1 x2
-shapes::rect via4 [expr {$x1 + 0.05}] [expr {$bank_y + 0.05}] [expr {$x2 - 0.05}] [expr {$bank_y + 0.55}]
-
-# PINS
-shapes::pin IREF m4 0.0 [expr {$track_y(IREF) - 0.3}] 1.0 [expr {$track_y(IREF) + 0.3}]
-
-# OUTPUT
-select top cell
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+finish_core
