@@ -130,10 +130,7 @@ proc ends {name net kind} {
 proc half {half side} {
     global row_y m1_finger m2_finger lanes lane_half at
     array set y $row_y
-    set top_a [expr {$y(A) + $m2_finger}]
     set top_b [expr {$y(B) + $m1_finger}]
-    set top_c [expr {$y(C) + $m1_finger}]
-    set top_d [expr {$y(D) + $m2_finger}]
     foreach row {A B C D} {
         set groupside [expr {$row in {A B} ? $side : -$side}]
         group $half$row $groupside $row $half
@@ -141,17 +138,15 @@ proc half {half side} {
     }
 
     # X across the gaps, straight up into M2's strips
-    foreach {lower upper} [list ${half}A ${half}B ${half}D ${half}C] {
-        set south [expr {min([shapes::get $lower y2], [shapes::get $upper y2])}]
-        set bottom [expr {$south == [shapes::get $lower y2] ? $lower : $upper}]
-        set other [expr {$bottom eq $lower ? $upper : $lower}]
-        shapes::extend $bottom X$half [expr {[shapes::get $other y1] + 0.1}]
-        set lines [shapes::strips_of $bottom X$half]
+    foreach {lower upper} [list ${half}A ${half}B ${half}C ${half}D] {
+        set south [shapes::get $lower y2]
+        shapes::extend $lower X$half [expr {[shapes::get $upper y1] + 0.1}]
+        set lines [shapes::strips_of $lower X$half]
         set band1 [expr {$south + 0.3}]
         set band2 [expr {$south + 1.3}]
         shapes::rect m1 [expr {[lindex $lines 0] - 0.13}] $band1 [expr {[lindex $lines end] + 0.13}] $band2
-        shapes::strap $bottom X$half $band1 $band2
-        set band($bottom) [list $band1 $band2]
+        shapes::strap $lower X$half $band1 $band2
+        set band($lower) [list $band1 $band2]
     }
 
     # straps and gate bars
@@ -199,7 +194,6 @@ proc half {half side} {
             shapes::via m2 m4 [expr {min($near, $stack)}] $h1 [expr {max($near, $stack)}] $h2
         }
         set at(lane,$net$half) $lane
-        set at(level,$net$half) [list $l1 $l2]
     }
 
     # D down to the pin on the south edge, widened toward the axis under row A, where no other
@@ -225,11 +219,9 @@ proc rf_block {} {
     set north [expr {$y(D) + $m2_finger + 1.0}]
     shapes::ring p $west $south $east $north
     shapes::tap p [expr {$axis - 0.15}] $south [expr {$axis + 0.15}] $north
-    set at(ring) [list $west $south $east $north]
 
     # ring to VSS from a tap beyond each northern corner
     foreach side {-1 1} {
-        set corner [side_x $side [expr {$axis - $west}]]
         set t1 [side_x $side [expr {$axis - $west + 1.1}]]
         set t2 [side_x $side [expr {$axis - $west - 0.3}]]
         shapes::tap p [expr {min($t1, $t2)}] [expr {$north - 1.0}] [expr {max($t1, $t2)}] $north
@@ -272,7 +264,6 @@ proc cext_half {half side} {
     lassign $at(s_bridge) s1 s2
     set plate [expr {$cext_side / 2.0 + 0.6}]
     set cy [expr {$s1 - $plate}]
-    lassign $at(ring) west
 
     # G stack 1 um beyond the bottom plate's outer edge
     set outer [side_x $side [expr {$cext_offset + $plate + 1.0}]]
@@ -290,7 +281,6 @@ proc cext_half {half side} {
     set choke_pad [side_x $side [expr {$cext_offset + $plate + 1.0 + 2.2 + 0.4}]]
     span m2 $far $gy1 $choke_pad $gy2
     shapes::rect m2 [expr {$gc - 1.1}] $g1 [expr {$gc + 1.1}] $gy2
-    set at(g_line,$half) [list $gy1 $gy2]
 
     # S from the strap out and down to the bridge, 1.5 um wide to keep its resistance low
     lassign [ends ${half}B S$half strap] near far

@@ -13,14 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-import balance_record  # noqa: E402
 import figures  # noqa: E402
 import forms_record  # noqa: E402
 import netlist_forms  # noqa: E402
 from forms_record import RecordError  # noqa: E402
 
 COMMAND = "python3 tools/rc_record.py"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_bcs", "ff_cold")
+CORNERS = forms_record.CORNERS
 EXTRACTIONS = ("c", "rc")
 STORE = ROOT / "build" / "rc"
 TIE_OHM = 1e12  # floating-net ties (Rfloat, 1e15 ohm to ground) are no wires
@@ -190,9 +189,9 @@ def run_seconds(folder):
 
 def worst_balance(out, count):
     """The sample with the least balance over count samples at tt, and that balance."""
-    runs = balance_record.sample_runs(out / "spec" / "sp", count)
-    balance_record.check_seeds(runs)
-    return balance_record.least(runs, BALANCE)
+    runs = forms_record.sample_runs(out / "spec" / "sp", count)
+    forms_record.check_seeds(runs)
+    return forms_record.least(runs, BALANCE)
 
 
 def simulate(config, out, benches, corners, samples):
