@@ -8,15 +8,18 @@ CELLS := lna_core lna_core_diff output_match
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp noise tone twotone supply power startup model
-DIFF_BENCHES := sp noise tone twotone supply power startup
+# main job: its amplifiers in table order, and its simulations at once
+TYPICAL_CONFIGS := signoff/sarwi.toml signoff/sarwi_diff.toml
+JOBS ?= $(shell nproc)
+TYPICAL_OUT ?= build/typical
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python with KLayout's module, for the steps that read or write GDS
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean \
-	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep forms_diff wire_resistance
+	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep forms_diff wire_resistance \
+	coupling_extracted compression_diff model_record
 
 all: netlists layout model build/sizing/tables/done
 
@@ -32,11 +35,11 @@ netlists: $(NETLISTS)
 
 # VERILOG-A MODEL
 # signoff loads the compiled model in every deck and builds nothing, so each target that runs it depends on it.
-build/model/lna.osdi: model/lna.va
+build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-model: build/model/lna.osdi
+model: build/model/lna.osdi build/model/lna_diff.osdi
 
 # LAYOUT
 # Magic draws the core and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
@@ -71,14 +74,9 @@ tables: build/sizing/tables/done
 	cp build/sizing/tables/*.csv sizing/tables/
 
 # MAIN JOB: TYPICAL BENCHES
+# One signoff sim call per configuration, with the benches that its rows read at tt.
 typical: netlists layout model
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/sarwi.toml $$bench --corner tt --samples 0 | grep "^$$bench tt" || exit 1; \
-	done
-	@for bench in $(DIFF_BENCHES); do \
-	  line=$$(signoff sim signoff/sarwi_diff.toml $$bench --corner tt --samples 0 | grep "^$$bench tt") || exit 1; \
-	  echo "sarwi_diff $$line"; \
-	done
+	python3 tools/typical.py --jobs $(JOBS) --out $(TYPICAL_OUT) $(TYPICAL_CONFIGS)
 
 # TESTS AND SIGN-OFF
 test: pytest rules signoff
@@ -109,9 +107,15 @@ crossings: netlists layout model
 feed_sweep: netlists layout model
 	python3 tools/feed_sweep.py --record records/feed_sweep.txt
 
-# Gain and IM3 of the model against input power, fitted at tt on the extracted core
+# Gain and IM3 of each model against input power at tt, beside the transistors' tone and two-tone
+# benches; about 15 minutes for sarwi
 linearity: netlists layout model
 	python3 -m model.linearity
+
+# Both models against the transistors at the five corners: gain, input match, NF and IIP3
+model_record: netlists layout model
+	python3 tools/model_record.py sarwi
+	python3 tools/model_record.py sarwi_diff
 
 # RECORDS OF SARWI_DIFF, SCHEMATIC
 # sarwi's own core with repeated single fingers and estimated wire loads, against its extraction
@@ -136,6 +140,16 @@ feed_sweep_diff: netlists model
 coupling_sweep: netlists model
 	python3 tools/coupling_sweep.py
 
+# k of Ls and Ld from 0.3 to 0.7 on the extracted core, with the halves and with the differential
+# inductance held, at tt and the corners that bind Sdd21, Sdd11 and NF
+coupling_extracted: netlists layout model
+	python3 tools/coupling_sweep.py --sweeps kcoupling,kheld --corners tt,ss_cold,ss_hot,ss_hot_bcs \
+	  --out build/coupling_extracted --record records/coupling_extracted_diff.txt
+
+# Gain of the extracted transistors' tone bench from -30 to -10 dBm at tt, and the input P1dB
+compression_diff: netlists layout model
+	python3 tools/compression.py
+
 # sarwi_diff's core with the schematic's wire loads, against its extraction
 forms_diff: netlists layout model
 	python3 tools/forms_record.py --design sarwi_diff
@@ -146,10 +160,12 @@ wire_resistance: netlists layout model
 	python3 tools/rc_record.py $(VERSION)
 
 # DATASHEET CURVES
-# Simulates the extracted core for about five minutes, most of it the two-tone run. The Pareto
-# frontier (doc/pareto.png) is made by its own target, pareto, which this rule waits for.
+# Simulates both extracted cores, about five minutes each for sarwi and sarwi_diff, most of it the
+# two-tone runs. The Pareto frontier (doc/pareto.png) is made by its own target, pareto, which this
+# rule waits for.
 plots: netlists layout model plot pareto
 	python3 tools/plots.py
+	python3 tools/plots.py --design sarwi_diff
 
 # SIZING
 # The search writes build/sizing/search.txt and the CSVs of every design and of the frontier.

@@ -203,3 +203,23 @@ The plan of sarwi_diff was reviewed before its schematic was drawn. The findings
 Before the layout, ``make crossings_diff`` ran sarwi_diff's rows on its schematic at the seven crossings of sarwi's ``make crossings``, without the two-tone and tone benches. Every row held, so no case was added as a row. The worst figures were Sdd21 12.29 dB, NF 2.95 dB and K of the differential mode 5.94 (ff, 85 C, 1.08 V, bcs), Sdd11 in band -14.3 dB (ff, -40 C, wcs), Sdd12 -35.0 dB, supply rejection 40.1 dB, K of the common mode 18.2, start-up settling 18.7 us and node A's peak 1.48 V (ss, -40 C, bcs). The least operating margin was 60 mV (MB, ff, 85 C, 1.08 V, bcs) at the crossings and 72 mV (MB, ss_hot_bcs) at the five corners.
 
 ``make coupling_sweep`` holds the halves of Ls and Ld and sweeps their coupling from 0.3 to 0.7. Sdd21 is greatest near k = 0.5 to 0.6 and falls to 11.51 dB at tt and 9.81 dB at ss_hot_bcs at k = 0.3, NF moves by at most 0.012 dB, Sdd11 in band is at worst -13.3 dB (k = 0.3, ss_hot_bcs), and K of the common mode is at least 12.4. A centre-tap return of Ls of up to 1 nH leaves the differential mode unchanged and lowers Scc21 from -5.2 to -8.3 dB at tt. Every swept point meets its row, but Sdd21 needs the spiral's k known to about 0.1.
+
+Models
+------
+
+The plan's new part (the differential model, the drawn output match and the operating modes) was reviewed as well. Its finding on the models, E5, is kept here; the findings on the modes and the drawn match stay with those parts, which are not built yet, and CI time (E4) is recorded in the README after each change. The figures come from ``make linearity`` (``records/linearity.txt``, ``records/linearity_diff.txt``), model against extracted transistors at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E5
+     - low
+     - The models' IIP3 goal (within 1 dB of the transistors' two-tone at tt) had no mechanism. Both models took g2 and g3 from a DC gate sweep: sarwi's model gave -7.01 dBm against -9.15 dBm (2.14 dB optimistic), sarwi_diff's -4.11 dBm against -6.67 dBm (2.56 dB).
+     - g3 of each model, and of each half of sarwi_diff's, is fitted from a two-tone run of the core alone (2.420 and 2.460 GHz, drain held at its operating voltage), matching its IM3 drain current to the model's own, worked out in closed form (``model/volterra.py``). With the gate held by an ideal source the core's IM3 was only 15% over the sweep's, and sarwi's error was 1.83 dB. The gate is now driven through the model's own gate network (Lg, pad, 100 pF, 50 ohm), where the core's IM3 relative to the cube of its fundamental is 2.1 times as large.
+     - ``make linearity``: sarwi's model -7.82 dBm against -9.15 dBm, 1.33 dB optimistic, over the goal after three recorded attempts and listed in ``signoff/pending``; sarwi_diff's model -5.85 dBm against -6.67 dBm, 0.82 dB, within the goal. ``make model_record`` gives both models at the five corners. ``tests/test_volterra.py`` checks the closed form against ngspice transients of the model's equations, with the gate held and behind a gate network.

@@ -81,15 +81,15 @@ def model_twotone_deck(head, card, fixture, pin, output, osdi=None, tones=TONES)
     return "\n".join(lines) + "\n", ["tran_points"]
 
 
-def twotone_iip3(folder, name, head, card, fixture, pin, osdi=None):
+def twotone_iip3(folder, name, head, card, fixture, pin, osdi=None, deck_of=None, load=50.0):
     """fundamental and IM3 output powers (dBm) and the IIP3 of the model at pin dBm a tone"""
-    deck, names = model_twotone_deck(head, card, fixture, pin, f"{name}.txt", osdi)
+    deck, names = (deck_of or model_twotone_deck)(head, card, fixture, pin, f"{name}.txt", osdi)
     run_deck(folder, name, deck, names)
     post = twotone_post()
     f1, f2 = TONES
     try:
         powers = post.tone_powers(Path(folder) / f"{name}.txt", [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
-                                  TRANSIENT_START, TRANSIENT_WINDOW, 50.0)
+                                  TRANSIENT_START, TRANSIENT_WINDOW, load)
     except post.PostError as error:
         raise FitError(str(error)) from None
     fundamental = (powers[0] + powers[1]) / 2

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.volterra import FitError, fit_g3, first_order_current, im3_current
+
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -19,11 +21,22 @@ KNEE_START_V = 0.0      # drain sweep for the headroom knee, up to the bias poin
 KNEE_LEVEL = 0.9        # share of the bias current that sets the knee
 KNEE_STEP_V = 0.005
 
+# Two-tone block run of the core for its third-order term
+BLOCK_TONES = (2.420e9, 2.460e9)
+# The gate is driven as in the LNA, through Lg, the pad, the bench's 100 pF and 50 ohm, by the
+# two-tone bench's EMF at -35 dBm a tone.
+BLOCK_SOURCE_V = math.sqrt(0.4 * 10 ** (-35 / 10))
+SOURCE_OHM = 50.0
+BLOCK_F = 100e-12
+BLOCK_START = 10e-9     # as the two-tone bench, after the input network has settled
+BLOCK_WINDOW = 50e-9    # whole cycles of both tones and both products
+# An 8 ps step gives IM3 0.05 dB under a 1 ps run, in a seventh of its time.
+BLOCK_STEP = 8e-12
+# Cubic interpolation onto the DFT grid moved IM3 by under 0.01% at 50 points a cycle, where linear
+# interpolation moved it by 0.1%.
+BLOCK_POINTS_PER_CYCLE = 40
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class FitError(Exception):
-    pass
 
 
 # NGSPICE RUNS AND LOGS
@@ -109,34 +122,43 @@ def spice_lines(text):
     return lines
 
 
+def read_subckt(path, name, inductors=False):
+    """the includes of a top-level file, and the ports and instances of its subcircuit name
+
+    Inside the subcircuit only X lines are understood, and plain inductors where inductors is set;
+    an inductor is kept as an instance whose cell is its value.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    includes, instances, ports = [], [], None
+    inside = False
+    for line in spice_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include" and not inside:
+            includes.append(words[1].strip("\"'"))
+        elif keyword == ".subckt" and words[1] == name:
+            inside = True
+            ports = words[2:]
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("x"):
+            position = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            instances.append(Instance(words[0], words[1:position - 1], words[position - 1], words[position:]))
+        elif inside and inductors and keyword.startswith("l") and len(words) == 4:
+            instances.append(Instance(words[0], words[1:3], words[3], []))
+        elif inside:
+            raise FitError(f"{path}: line not understood by the model: {line}")
+    return path, includes, instances, ports
+
+
 class TopLevel:
     CELLS = ("lna_core", "output_match")
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise FitError(f"{path}: missing")
-        self.path = path
-        self.includes = []
-        self.instances = []
-        self.ports = None
-        inside = False
-        for line in spice_lines(path.read_text()):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".include" and not inside:
-                self.includes.append(words[1].strip("\"'"))
-            elif keyword == ".subckt" and words[1] == "lna":
-                inside = True
-                self.ports = words[2:]
-            elif keyword == ".ends" and inside:
-                inside = False
-            elif inside and keyword.startswith("x"):
-                position = next((index for index, word in enumerate(words) if "=" in word), len(words))
-                self.instances.append(Instance(words[0], words[1:position - 1], words[position - 1],
-                                               words[position:]))
-            elif inside:
-                raise FitError(f"{path}: line not understood by the model: {line}")
+        self.path, self.includes, self.instances, self.ports = read_subckt(path, "lna")
+        path = self.path
         if self.ports is None or len(self.ports) < 4:
             raise FitError(f"{path}: no .subckt lna with ports RFIN RFOUT VDD VSS")
         self.rfin, self.rfout, self.vdd, self.vss = self.ports[:4]
@@ -202,7 +224,7 @@ class TopLevel:
         return "\n".join(text) + "\n"
 
 
-def fixture_lines(path):
+def fixture_lines(path=ROOT / "bench" / "feed.spice"):
     """the supply feed and reference of the benches"""
     path = Path(path)
     if not path.is_file():
@@ -337,6 +359,63 @@ def knee_deck(header, netlist, top, fixture, gate_v, drain_v):
         ".end",
     ]
     return "\n".join(lines) + "\n", ["knee_points"]
+
+
+def gate_network(top, emf_lines, rfin="RFIN", gate="G", suffix=""):
+    """the LNA's input in front of a gate: the bench's source and blocking capacitor, the pad and Lg"""
+    lines = list(emf_lines)
+    lines += [f"RSOURCE{suffix} EMF{suffix} SOURCE{suffix} {SOURCE_OHM:g}",
+              f"CBLOCK{suffix} SOURCE{suffix} {rfin} {BLOCK_F:g}"]
+    lines += [shunt.line({top.rfin: rfin, top.vss: "0"}, name=f"{shunt.name}T") for shunt in top.shunts(top.rfin)]
+    lines.append(top.lg.line({top.rfin: rfin, top.gate: gate}))
+    return lines
+
+
+def gate_drive(parameters, suffix=""):
+    """Thevenin impedance and voltage transfer of the model's gate network, against frequency"""
+    def pad(frequency):
+        return 1 / (2j * math.pi * frequency * parameters[f"cpad_in{suffix}"])
+
+    def source(frequency):
+        return SOURCE_OHM + 1 / (2j * math.pi * frequency * BLOCK_F)
+
+    def impedance(frequency):
+        shunt = source(frequency) * pad(frequency) / (source(frequency) + pad(frequency))
+        return shunt + parameters[f"rlg{suffix}"] + 2j * math.pi * frequency * parameters[f"lg{suffix}"]
+
+    def transfer(frequency):
+        return pad(frequency) / (source(frequency) + pad(frequency))
+
+    return impedance, transfer
+
+
+def twotone_block_deck(header, netlist, top, fixture, drain_v, amplitude=BLOCK_SOURCE_V, tones=BLOCK_TONES):
+    """lna_core with two tones through its gate network, drain held, and its drain current written out"""
+    lines = deck_head("lna_core drain current with two tones through Lg at the LNA's bias", header, netlist, top)
+
+    # The core's choke biases the gate as in the LNA. The drain is held by a source at its operating
+    # voltage: 1 F capacitors, as in the AC decks, hold about 1 C, whose picosecond changes are lost
+    # in double precision, and the transient then stops at its first step.
+    emf = [f"VTONE1 EMF1 0 dc 0 sin(0 {amplitude:.9g} {tones[0]:g})",
+           f"VTONE2 EMF EMF1 dc 0 sin(0 {amplitude:.9g} {tones[1]:g})"]
+    lines += core_fixture(top, fixture, gate_network(top, emf), drain_v=drain_v)
+
+    # IM3 is 60 dB under the tones.
+    stop = BLOCK_START + BLOCK_WINDOW
+    lines += [
+        ".option reltol=1e-5",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {BLOCK_STEP:g} {stop:g} 0 {BLOCK_STEP:g}",
+        "let idrain = i(vidrain)",
+        "wrdata twotone_block.txt idrain",
+        "let block_points = length(time)",
+        "print block_points",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["block_points"]
 
 
 def passive_deck(header, netlist, top):
@@ -518,6 +597,83 @@ def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
     return data[:, 1], data[:, 2]
 
 
+def read_transient(path, column):
+    """time and one vector from ngspice's wrdata with vector names"""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["time", column]:
+        raise FitError(f"{path}:1: expected time {column}, got {lines[0]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise FitError(f"{path}:{number}: garbled line {line!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}:{number}: garbled line {line!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise FitError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise FitError(f"{path}: time does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def cubic_interpolation(time, values, grid):
+    """Lagrange cubic through the two points either side of each grid time"""
+    index = np.clip(np.searchsorted(time, grid) - 1, 1, len(time) - 3)
+    nodes = (index - 1, index, index + 1, index + 2)
+    result = np.zeros_like(grid)
+    for node in nodes:
+        weight = np.ones_like(grid)
+        for other in nodes:
+            if other is not node:
+                weight *= (grid - time[other]) / (time[node] - time[other])
+        result += weight * values[node]
+    return result
+
+
+def tone_phasors(path, column, frequencies, start, window):
+    """phasors (peak) of a transient at each frequency, against sine tones that start at zero time
+
+    A returned phasor p stands for Im(p exp(j 2 pi f t)), so a sine of amplitude a is a.
+    """
+    time, values = read_transient(path, column)
+    stop = start + window
+    tolerance = 1e-9 * window
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
+        raise FitError(f"{path}: data span {time[0]:.4g} s to {time[-1]:.4g} s does not cover "
+                       f"{start:.4g} s to {stop:.4g} s")
+    for frequency in frequencies:
+        cycles = frequency * window
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise FitError(f"{frequency:.6g} Hz is {cycles:.6g} cycles of the window, not a whole number")
+
+    # Steps cut by the solver leave points femtoseconds apart, which the cubic would amplify.
+    inside = (time >= start - tolerance) & (time <= stop + tolerance)
+    step = window / max(np.count_nonzero(inside) - 1, 1)
+    kept = [0]
+    for index in range(1, len(time)):
+        if time[index] - time[kept[-1]] >= 1e-3 * step:
+            kept.append(index)
+    time, values = time[kept], values[kept]
+    points = np.count_nonzero((time >= start - tolerance) & (time <= stop + tolerance))
+    needed = int(math.ceil(BLOCK_POINTS_PER_CYCLE * max(frequencies) * window))
+    if points < needed or len(time) < 4:
+        raise FitError(f"{path}: {points} points in the window, at least {needed} needed")
+
+    # exact bins
+    grid = start + window * np.arange(points) / points
+    spectrum = np.fft.rfft(cubic_interpolation(time, values, grid)) / points
+    return [2j * spectrum[round(frequency * window)] * cmath.exp(-2j * math.pi * frequency * start)
+            for frequency in frequencies]
+
+
 def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
         fixture_path=ROOT / "bench" / "feed.spice", temperature=27.0):
     """every model parameter from block runs of lna_core, output_match and the top level's parts"""
@@ -570,7 +726,7 @@ def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
     parameters["gnd"] = fit_drain_noise(core["drain_noise"], y[1, 0] + bridge, z_ls,
                                         rg + parameters["rls"], kt4)
 
-    # cubic term from the gate sweep
+    # square and cubic terms from the gate sweep
     deck, names, points = sweep_deck(header, netlist, top, fixture, core["gate_v"])
     run_deck(folder, "model_sweep", deck, names)
     vgs, drain = read_sweep(folder / "sweep.txt", points)
@@ -585,10 +741,33 @@ def fit(folder, header, netlist, top_path=ROOT / "spice" / "lna.spice",
     drain_v, drain_i = read_sweep(folder / "knee.txt", int(knee["knee_points"]), ("v-sweep", "vds", "drain"))
     parameters["vknee"] = fit_knee(drain_v, drain_i, core["drain_v"])
     parameters["g2"] = g1 * square
-    parameters["g3"] = g1 * cube
+
+    # cubic term from the two-tone block run, in the model's terminations
+    deck, names = twotone_block_deck(header, netlist, top, fixture, core["drain_v"])
+    run_deck(folder, "model_twotone_block", deck, names)
+    f1, f2 = BLOCK_TONES
+    block = tone_phasors(folder / "twotone_block.txt", "idrain", [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
+                         BLOCK_START, BLOCK_WINDOW)
+    transconductor = {key: parameters[key] for key in ("rg", "cgs", "g1", "g2", "fp")}
+    transconductor["g3"] = g1 * cube
+
+    def z_source(frequency):
+        return parameters["rls"] + 2j * math.pi * frequency * parameters["ls"]
+
+    # The linear part must be the small-signal fit's, or the product is not the model's.
+    z_gate, transfer = gate_drive(parameters)
+    fundamental = first_order_current(transconductor, z_source, BLOCK_SOURCE_V, f1, z_gate, transfer)
+    if not 0.9 < abs(block[0] / fundamental) < 1.1:
+        raise FitError(f"lna_core two-tone run: {abs(block[0]):.4g} A at {f1:g} Hz against "
+                       f"{abs(fundamental):.4g} A from the small-signal fit")
+    sweep_im3 = im3_current(transconductor, z_source, z_source, BLOCK_SOURCE_V, BLOCK_TONES, z_gate, transfer)
+    parameters["g3"] = fit_g3(transconductor, abs(block[2]), z_source, z_source, BLOCK_SOURCE_V, BLOCK_TONES,
+                              z_gate, transfer)
 
     checks = {"drain_current_a": core["drain_a"], "gm_dc_s": gm_dc, "reverse_ratio": abs(y[0, 1] / y[1, 0]),
-              "g2_over_g1": square, "g3_over_g1": cube}
+              "g2_over_g1": square, "g3_over_g1": cube, "g3_sweep": g1 * cube,
+              "block_fundamental_ratio": abs(block[0] / fundamental), "block_im3_a": abs(block[2]),
+              "block_im3_upper_a": abs(block[3]), "sweep_im3_a": abs(sweep_im3)}
     return parameters, checks
 
 

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from model.fit import FREQUENCY, OMEGA, FitError, TopLevel, fit, fit_knee, fit_pole, read_log, read_sweep, run_deck
+import numpy as np
+
+from model.fit import FREQUENCY, OMEGA, FitError, TopLevel, fit, fit_knee, fit_pole, read_log, read_sweep, run_deck, \
+    tone_phasors
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -55,11 +58,29 @@ def test_known_core_gives_back_its_parameters(tmp_path):
     assert checks["g2_over_g1"] == pytest.approx(5, rel=0.02)
     assert checks["g3_over_g1"] == pytest.approx(10, rel=0.02)
 
+    # g3 comes from the two-tone run; the core has the model's own structure, so the sweep agrees
+    # but for the fifth-order terms, about 2% at the gate's tone behind the input network.
+    assert checks["block_fundamental_ratio"] == pytest.approx(1, abs=0.01)
+    assert checks["block_im3_a"] == pytest.approx(checks["sweep_im3_a"], rel=0.03)
+
 
 def test_doubled_transconductance_shows_in_the_fit(tmp_path):
     parameters, _ = fit_case(tmp_path, cells_edit=("g1=11m", "g1=22m"))
     assert parameters["g1"] == pytest.approx(22e-3, rel=0.02)
     assert parameters["fp"] == pytest.approx(5e9, rel=0.02)
+
+
+def test_negative_cubic_term_shows_in_the_fit(tmp_path):
+    parameters, checks = fit_case(tmp_path, cells_edit=("k3=10", "k3=-10"))
+    # With this sign the cubic and mixing terms add, and fifth-order terms at the block's gate
+    # amplitude lift the product by about 2%.
+    assert parameters["g3"] == pytest.approx(-0.11, rel=0.05)
+    assert checks["g3_sweep"] == pytest.approx(-0.11, rel=0.02)
+
+
+def test_core_out_of_its_cubic_regime_fails(tmp_path):
+    with pytest.raises(FitError, match="two-tone run"):
+        fit_case(tmp_path, cells_edit=("k3=10", "k3=1000"))
 
 
 def test_single_pole():
@@ -214,3 +235,124 @@ def test_knee_outside_sweep_fails():
         fit_knee(drain_v, flat, drain_v[-1])
     with pytest.raises(FitError, match="does not rise"):
         fit_knee(drain_v[::-1], flat, drain_v[0])
+
+
+# TWO-TONE TRANSIENTS
+
+WINDOW = 50e-9
+TONES = (2.42e9, 2.46e9)
+
+
+def write_transient(path, time, values, header="time idrain"):
+    rows = "\n".join(f" {moment:.10e}  {value:.10e} " for moment, value in zip(time, values))
+    path.write_text(f" {header}\n{rows}\n")
+
+
+def uneven_time(stop, step):
+    """steps of 0.6 to 1.0 of step, with the solver's femtosecond cuts now and then"""
+    generator = np.random.default_rng(7)
+    time = [0.0]
+    while time[-1] < stop:
+        time.append(time[-1] + step * generator.uniform(0.6, 1.0))
+        if len(time) % 500 == 0:
+            time.append(time[-1] + 1e-17)
+    return np.array(time)
+
+
+def test_tone_phasors_known_answer(tmp_path):
+    time = uneven_time(52e-9, 8e-12)
+    f1, f2 = TONES
+    values = 7e-4 + 2e-4 * np.sin(2 * math.pi * f1 * time) + 3e-7 * np.cos(2 * math.pi * f2 * time)
+    path = tmp_path / "twotone.txt"
+    write_transient(path, time, values)
+    first, second, product = tone_phasors(path, "idrain", [f1, f2, 2 * f1 - f2], 2e-9, WINDOW)
+    assert first == pytest.approx(2e-4, rel=1e-5)
+    assert second == pytest.approx(3e-7j, rel=1e-4)
+    assert abs(product) < 1e-11
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "expected time idrain"),
+    (" time v(d)\n 0 1\n 1e-9 1\n", "expected time idrain"),
+    (" time idrain\n 0 1\n 1e-9 x\n", "garbled"),
+    (" time idrain\n 0 1\n 1e-9 nan\n", "garbled"),
+    (" time idrain\n 0 1 2\n 1e-9 1 2\n", "garbled"),
+    (" time idrain\n 0 1\n", "1 rows"),
+    (" time idrain\n 1e-9 1\n 0 1\n", "does not rise"),
+])
+def test_garbled_transient(tmp_path, text, message):
+    path = tmp_path / "twotone.txt"
+    path.write_text(text)
+    with pytest.raises(FitError, match=message):
+        tone_phasors(path, "idrain", list(TONES), 2e-9, WINDOW)
+
+
+def test_missing_transient(tmp_path):
+    with pytest.raises(FitError, match="missing"):
+        tone_phasors(tmp_path / "twotone.txt", "idrain", list(TONES), 2e-9, WINDOW)
+
+
+def test_transient_short_of_the_window(tmp_path):
+    time = uneven_time(40e-9, 8e-12)
+    path = tmp_path / "twotone.txt"
+    write_transient(path, time, np.sin(2 * math.pi * TONES[0] * time))
+    with pytest.raises(FitError, match="does not cover"):
+        tone_phasors(path, "idrain", list(TONES), 2e-9, WINDOW)
+
+
+def test_transient_too_thin(tmp_path):
+    time = uneven_time(52e-9, 20e-12)
+    path = tmp_path / "twotone.txt"
+    write_transient(path, time, np.sin(2 * math.pi * TONES[0] * time))
+    with pytest.raises(FitError, match="points in the window"):
+        tone_phasors(path, "idrain", list(TONES), 2e-9, WINDOW)
+
+
+def test_tone_off_the_window_fails(tmp_path):
+    time = uneven_time(52e-9, 8e-12)
+    path = tmp_path / "twotone.txt"
+    write_transient(path, time, np.sin(2 * math.pi * TONES[0] * time))
+    with pytest.raises(FitError, match="not a whole number"):
+        tone_phasors(path, "idrain", [2.43e9], 2e-9, WINDOW)
+
+
+# LINEARITY RECORD
+
+def post_log(folder, text):
+    run = folder / "spec" / "twotone" / "tt"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    return folder
+
+
+def test_transistor_twotone_known_answer(tmp_path):
+    from model.linearity import transistor_twotone
+    made = post_log(tmp_path, "iip3_dbm = -9.150\ngain_2tone_db = 12.300\n")
+    iip3, fundamental, product = transistor_twotone(made)
+    assert (iip3, fundamental, product) == pytest.approx((-9.15, -22.7, -74.4), abs=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("iip3_dbm = -9.150\n", "no value printed for gain_2tone_db"),
+    ("iip3_dbm = x\ngain_2tone_db = 12.3\n", "garbled"),
+    ("twotone_post: data span short\n", "no value printed"),
+])
+def test_transistor_twotone_garbled(tmp_path, text, message):
+    from model.linearity import transistor_twotone
+    with pytest.raises(FitError, match=message):
+        transistor_twotone(post_log(tmp_path, text))
+
+
+def test_transistor_twotone_missing(tmp_path):
+    from model.linearity import transistor_twotone
+    with pytest.raises(FitError, match="missing"):
+        transistor_twotone(tmp_path)
+
+
+def test_iip3_and_compression_points():
+    from model.linearity import crossing, iip3_at
+    levels = [-40.0, -35.0, -30.0]
+    assert iip3_at(levels, [-27.0, -22.0, -17.0], [-100.0, -85.0, -70.0], -35.0) == pytest.approx(-3.5)
+    assert crossing(levels, [12.0, 11.5, 10.5], 11.0) == pytest.approx(-32.5)
+    assert crossing(levels, [10.5, 11.5, 12.0], 11.0) == pytest.approx(-37.5)
+    assert crossing(levels, [12.0, 12.0, 12.0], 11.0) is None

@@ -147,3 +147,81 @@ def test_extremes_in_both_orders(order):
     mixed = {"tt": (-29.5, -14.0), "ss_hot": (-31.0, -15.2)}
     chosen = {corner: mixed[corner] for corner in order}
     assert plots.extremes(chosen) == ((-31.0, "ss_hot"), (-14.0, "tt"))
+
+
+# SARWI_DIFF
+def test_spectrum_into_a_differential_load(tmp_path):
+    path = write_wrdata(tmp_path / "twotone_iip3.txt", *output_trace({2.42e9: 0.1}))
+    frequency, single = plots.spectrum_dbm(path)
+    _, differential = plots.spectrum_dbm(path, 100.0)
+    index = int(np.argmin(abs(frequency - 2.42e9)))
+    assert differential[index] == pytest.approx(-13.01, abs=0.01)
+    assert single[index] - differential[index] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_calls_of_each_design():
+    groups = [call[0] for call in plots.calls(plots.DESIGNS["sarwi"])]
+    assert groups == ["tt", "corners", "startup", "supply", "temperature"]
+    diff = {call[0]: call for call in plots.calls(plots.DESIGNS["sarwi_diff"])}
+    assert list(diff) == ["tt", "corners", "startup", "supply", "temperature", "range", "samples"]
+    assert diff["range"][3] == ("vdd=1.08,1.32", "temp=-40,85")
+    assert diff["samples"][1:] == (["sp"], ["tt"], (), 20)
+
+
+def test_bias_points_of_both_halves(tmp_path):
+    for vdd, supply in ((1.32, 1520.0), (1.08, 1490.0)):
+        folder = tmp_path / f"tt_vdd_{vdd}"
+        folder.mkdir()
+        (folder / "run.sp").write_text(RUN_DECK.read_text().replace(".param vdd=1.2", f".param vdd={vdd}"))
+        (folder / "run.log").write_text(f"supply_ua = {supply}\nm1p_ua = 686.5\nm1n_ua = 684.0\n")
+    points = plots.bias_points(tmp_path, ("m1p_ua", "m1n_ua"))
+    assert points[0] == ("ss", -40.0, 1.08, 686.5, 684.0, 1490.0, pytest.approx(1.6092))
+    assert points[1][-1] == pytest.approx(2.0064)
+    (tmp_path / "tt_vdd_1.08" / "run.log").write_text("supply_ua = 1490\nm1p_ua = 686.5\n")
+    with pytest.raises(plots.PlotError, match="m1n_ua"):
+        plots.bias_points(tmp_path, ("m1p_ua", "m1n_ua"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_power_in_either_order(order):
+    points = [("ff", 85.0, 1.32, 690.0, 1520.0, 2.006), ("tt", 27.0, 1.2, 684.0, 1488.0, 1.786),
+              ("ss", -40.0, 1.32, 670.0, 1470.0, 1.940)][::order]
+    assert plots.greatest_power(points)[:3] == ("ff", 85.0, 1.32)
+    with pytest.raises(plots.PlotError, match="no bias points"):
+        plots.greatest_power([])
+
+
+def write_samples(folder, values, drop=None):
+    for number, value in enumerate(values, start=1):
+        run = folder / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        lines = [f"{name} = {value + offset:.10e}" for offset, name in enumerate(plots.CONVERSIONS)
+                 if (number, name) != drop]
+        (run / "run.log").write_text("Doing analysis\n" + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_of_the_samples(tmp_path, order):
+    values = [60.0, 54.5, 70.0, 77.6][::order]
+    write_samples(tmp_path, values)
+    samples = plots.sample_figures(tmp_path, count=4)
+    assert [number for number, _ in samples] == [1, 2, 3, 4]
+    (low, low_sample), mean, (high, high_sample) = plots.spread(samples, "sdd21_db")
+    assert (low, high, mean) == (54.5, 77.6, pytest.approx(65.525))
+    assert (low_sample, high_sample) == ((2, 4) if order == 1 else (3, 1))
+    (low, _), _, _ = plots.spread(samples, "cmrr_db")
+    assert low == pytest.approx(59.5)
+
+
+def test_missing_or_garbled_sample_fails(tmp_path):
+    write_samples(tmp_path / "short", [60.0, 61.0])
+    with pytest.raises(plots.PlotError, match="expected 1 to 3"):
+        plots.sample_figures(tmp_path / "short", count=3)
+    write_samples(tmp_path / "dropped", [60.0, 61.0], drop=(2, "sdc21_db"))
+    with pytest.raises(plots.PlotError, match="sdc21_db"):
+        plots.sample_figures(tmp_path / "dropped", count=2)
+    write_samples(tmp_path / "garbled", [60.0, 61.0])
+    log = tmp_path / "garbled" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("scd21_db = ", "scd21_db = -x"))
+    with pytest.raises(plots.PlotError, match="scd21_db"):
+        plots.sample_figures(tmp_path / "garbled", count=2)

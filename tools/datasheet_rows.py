@@ -26,6 +26,26 @@ def read_rows(config):
     return rows
 
 
+# FORM OF THE NETLISTS
+# A cell with a layout key is simulated from its extraction, and every other cell of the library
+# from its schematic, which signoff prints as "met on the schematic".
+
+def form_tag(config):
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    cells = list(data.get("library", {}).get("cells", []))
+    if not cells:
+        raise ValueError(f"{config}: no [library] cells")
+    drawn = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    extracted = [cell for cell in cells if cell in drawn]
+    schematic = [cell for cell in cells if cell not in drawn]
+    if not schematic:
+        return "extracted"
+    if not extracted:
+        return "schematic"
+    return f"extracted {', '.join(extracted)}, schematic {', '.join(schematic)}"
+
+
 # VALUES OF A RUN
 
 def read_values(path):
@@ -116,16 +136,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/datasheet_rows.py")
     parser.add_argument("config", type=Path)
     parser.add_argument("values", type=Path)
-    parser.add_argument("--tag", default="extracted")
-    parser.add_argument("--run", default="signoff run signoff/sarwi.toml")
+    parser.add_argument("--tag", help="tag of every row but the model's; by default the form of the configuration's cells")
+    parser.add_argument("--run", help="the run that made the values; by default signoff run CONFIG")
     arguments = parser.parse_args(argv)
     try:
         rows = read_rows(arguments.config)
         values = read_values(arguments.values)
-    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        tag = arguments.tag or form_tag(arguments.config)
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_rows: {error}", file=sys.stderr)
         return 1
-    print(table(rows, values, arguments.tag, arguments.run))
+    print(table(rows, values, tag, arguments.run or f"signoff run {arguments.config}"))
     return 0
 
 

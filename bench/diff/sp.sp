@@ -76,6 +76,15 @@ if choke_p < 1e-4 and choke_n < 1e-4
   let scc21_db = 20*log10(mag(scc21) + 1e-30)
   let conversion_db = 20*log10((mag(sdd21) + 1e-30)/(mag(scd21) + 1e-9*mag(sdd21) + 1e-30))
   print sdd21_db sdd11_db sdd12_db sdd22_db scc21_db conversion_db
+
+  * BOTH MODE CONVERSIONS AT THE CARRIER
+  * Sdc21 is the common mode at the inputs that leaves as a differential signal, and cmrr_db is
+  * Sdd21 over it, floored as conversion_db is.
+  let sdc21 = (s_3_1 + s_3_2 - s_4_1 - s_4_2)/2
+  let scd21_db = 20*log10(mag(scd21) + 1e-30)
+  let sdc21_db = 20*log10(mag(sdc21) + 1e-30)
+  let cmrr_db = 20*log10((mag(sdd21) + 1e-30)/(mag(sdc21) + 1e-9*mag(sdd21) + 1e-30))
+  print scd21_db sdc21_db cmrr_db
 end
 .endc
 

@@ -81,7 +81,7 @@ The supply and the reference may come up in any order. The start-up bench runs t
 
 ## sarwi_diff
 
-sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion receiver whose mixer is differential. It mirrors sarwi's half circuit about a virtual ground: each half has sarwi's M1, M2, C_ext and output match, Ls and Ld are each one centre-tapped inductor, and one bias serves both halves. The core lna_core_diff is drawn, and every row is signed off on its extraction. Its schematic has M1P, M1N, M2P, M2N, MB and MR as repeated single fingers at pre_layout=0, the form in which signoff simulates the extracted devices.
+sarwi_diff is the differential version of sarwi, the LNA of a direct-conversion receiver whose mixer is differential. It mirrors sarwi's half circuit about a virtual ground: each half has sarwi's M1, M2, C_ext and output match, Ls and Ld are each one centre-tapped inductor, and one bias serves both halves. The core lna_core_diff is drawn, and every row is signed off on its extraction. Its schematic has M1P, M1N, M2P, M2N, MB and MR as repeated single fingers at pre_layout=0, the form in which signoff simulates the extracted devices. Its datasheet for a user who drops it in front of a differential mixer is `doc/datasheet_diff.md`, and its Verilog-A model `model/lna_diff.va` can stand in for its transistors.
 
 ```
                               VDD (18.8 pF bank)
@@ -131,9 +131,9 @@ Figures from `signoff run signoff/sarwi_diff.toml`, in which every row simulates
 | Node A's peak in power-up, four orders (project rows) | at most 1.65 V | 1.31 V | 1.51 V | ss_cold | 1.31 V |
 | Balance Sdd21 over Scd21 over mismatch | at least 30 dB | 73.8 dB without mismatch | 54.5 dB | tt, sample 18 | 55.1 dB |
 | Sdd21, NF and Sdd11 over mismatch | as above | | 13.04 dB, 2.56 dB, -20.9 dB | tt | 12.90 dB, 2.55 dB, -21.3 dB |
-| Model against transistors, Sdd21 | within 1 dB | | not built | | |
+| Model against transistors, Sdd21 (model) | within 1 dB | 0.123 dB | | tt only | |
 
-Both stretch rows are met on the extracted core. Sdd22 is not a row and reaches -9.2 dB at ff_cold and -10.6 dB at ss_hot, as sarwi's S22 does. The match centre sits at 2.425 GHz at tt on the extraction against 2.430 GHz on the schematic, and Sdd11 in band is -16.4 dB at ss_cold and -16.2 dB at ss_hot_bcs, so the gate inductors were left at 10.65 nH, which keep the two extreme corners balanced. Without mismatch the extracted core still converts 73.8 dB under Sdd21 into the common mode, which is the asymmetry that the drawing leaves (see Layout below). The planted slip of the N half's gate inductor landing on GP cancels Sdd21 at every corner and is caught by the sdd21 row.
+Both stretch rows are met on the extracted core. Sdd22 is not a row and reaches -9.2 dB at ff_cold and -10.6 dB at ss_hot, as sarwi's S22 does. The match centre sits at 2.425 GHz at tt on the extraction against 2.430 GHz on the schematic, and Sdd11 in band is -16.4 dB at ss_cold and -16.2 dB at ss_hot_bcs, so the gate inductors were left at 10.65 nH, which keep the two extreme corners balanced. Without mismatch the extracted core still converts 73.8 dB under Sdd21 into the common mode, which is the asymmetry that the drawing leaves (see Layout below). The planted slip of the N half's gate inductor landing on GP cancels Sdd21 at every corner and is caught by the sdd21 row. A second slip types that inductor as 16.05 nH in place of 10.65 nH (`tests/faults/lgn_typo.patch`). It detunes the N half's input match, and the balance row catches it (27.1 dB at tt without mismatch). The differential model follows the slip, with its balance at 26.6 dB and its Sdd11 in band at -9.1 dB against the transistors' 27.1 and -9.1 dB.
 
 The sign-off extracts the core with capacitance only. `make wire_resistance VERSION=sarwi_diff` reruns sp and noise with wire resistance extracted as well (`records/wire_resistance_sarwi_diff.txt`, tagged extracted with resistance beside the sign-off's extraction):
 
@@ -199,11 +199,15 @@ The supply and the reference may come up in any order, as for sarwi. Over the sa
 On a fresh machine, from the project root:
 
 ```
-bash tools/setup.sh && make typical   # main job: builds the netlists and the layout, prints every bench of sarwi, then of sarwi_diff, at tt
+bash tools/setup.sh && make typical   # main job: builds the netlists, the layout and the models, then prints signoff's verdict on every row of sarwi and sarwi_diff at tt
 bash tools/setup.sh && make test      # tests: pytest, the layout rule script, then signoff run on each configuration
 ```
 
-`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `lna_core_diff.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations and `lna_core_diff.toml` end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF OPEN, with the model's agreement and the parts of sarwi_diff not built yet in the pending list. The whole of `.ci/run` on a fresh clone with an empty HOME took 14 min 49 s of wall time and 93 min 38 s of CPU on 8 cores in its last run, with the differential core extracted, and 15 min 34 s in the run before (27 min 1 s before the core was drawn, on a busier machine). The sign-off of sarwi_diff on its extraction took 8 min 37 s of wall time and 60 min 45 s of CPU alone on 8 cores. Its five two-tone runs take 400 to 450 s each, the tone and start-up runs 100 to 145 s, sp 8 to 12 s and noise 2 to 4 s (times of each run's folder, from the same run).
+`make typical` calls `signoff sim` once for each amplifier, at tt with no mismatch samples, on every bench that a row of its configuration reads at tt, so a bench added to a configuration is run without any change to the Makefile. Both calls run at the same time and share `JOBS` simulations at once (default: the number of cores). `tools/typical.py` reads the row lines that signoff prints and lays them out in one table, sarwi first, with the row, its description, the value, the limit, the tag and the verdict. Every verdict is signoff's own. The tag is schematic where signoff's line says the row was judged on the schematic, which here means that the output match, which is not drawn, entered as its schematic around the extracted core. Under each amplifier the table lists the mismatch rows that the job leaves out, and the rows of `signoff/pending` with their reasons. A pending row whose bench does not exist yet is shown as open. signoff's raw output is kept in `build/typical/sarwi.log` and `build/typical/sarwi_diff.log`.
+
+The job fails when a line of signoff's output cannot be parsed, when a row at tt has no line, when a bench fails, and when a binding row that is not pending is missed. `make typical JOBS=2` took 9 min 34 s of wall time and 17 min 50 s of CPU on 8 cores shared with other runs (load average 2.8 at the start and 2.6 at the end), with the netlists, the layout and the models already built. Every row at tt was met in that run. With two simulations at once each amplifier runs its benches one after another, so the time is about that of sarwi_diff's eight benches in a row. The job has not been timed with all 8 cores.
+
+`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `lna_core_diff.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. sarwi's two configurations and `lna_core_diff.toml` end SIGNOFF PASS. `signoff/sarwi_diff.toml` ends SIGNOFF PASS as well. `signoff/pending` keeps the model goal that is not met: sarwi's model is 1.33 dB optimistic on IIP3 against a goal of 1 dB. The whole of `.ci/run` on a fresh clone with an empty HOME took 14 min 49 s of wall time and 93 min 38 s of CPU on 8 cores in its last run, with the differential core extracted, and 15 min 34 s in the run before (27 min 1 s before the core was drawn, on a busier machine). The sign-off of sarwi_diff on its extraction took 8 min 37 s of wall time and 60 min 45 s of CPU alone on 8 cores. Its five two-tone runs take 400 to 450 s each, the tone and start-up runs 100 to 145 s, sp 8 to 12 s and noise 2 to 4 s (times of each run's folder, from the same run).
 
 `make rules` measures two of the kit's layout rules again on both drawn cores: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
@@ -213,8 +217,10 @@ Records outside CI:
 - `make feed_sweep` reruns sp, noise and supply at tt and ss_hot_bcs with the supply feed at 0.3, 0.5, 1 and 2 nH (`records/feed_sweep.txt`).
 - sarwi_diff's records (`make balance_forms power_samples forms forms_diff feed_sweep_diff coupling_sweep crossings_diff`) are listed in its results.
 - `make wire_resistance VERSION=sarwi` and `VERSION=sarwi_diff` rerun sp and noise with the core extracted with wire resistance as well, beside the sign-off's capacitance-only extraction (`records/wire_resistance_*.txt`).
-- `make linearity` sweeps the Verilog-A model from -50 to -10 dBm a tone and checks its gain against the transistors at five levels (`records/linearity.txt`, about 8 minutes).
-- `make plots` remakes the datasheet's curves from the extracted core at the five corners, the layout picture and the Pareto frontier (`records/curves.txt`, about 5 minutes).
+- `make linearity` sweeps both Verilog-A models from -50 to -10 dBm a tone, checks their gain against the transistors at five levels and their IIP3 against the transistors' two-tone testbench (`records/linearity.txt` and `records/linearity_diff.txt`, about 15 minutes for each amplifier). sarwi's model is 1.33 dB optimistic on IIP3 and sarwi_diff's 0.82 dB, against a goal of 1 dB.
+- `make model_record` runs both models' testbenches and the transistors' noise and two-tone testbenches at the five corners (`records/model_sarwi.txt`, `records/model_sarwi_diff.txt`).
+- `make coupling_extracted` sweeps k of sarwi_diff's Ls and Ld on the extraction with the halves and with the differential inductance held, and `make compression_diff` reruns its tone testbench at five levels for the input P1dB. Both are in `doc/datasheet_diff.md`.
+- `make plots` remakes both datasheets' curves from the extracted cores at the five corners, the layout pictures and the Pareto frontier (`records/curves.txt` and `records/curves_diff.txt`, about 5 and 8 minutes).
 - `make search` runs the exhaustive sizing search, `make pareto` draws its NF-power frontier, and `make compare` sizes and simulates the twelve design points of Table I of "MOST Moderate-Weak Inversion Region as the Optimum Design Zone for CMOS 2.4-GHz CS-LNAs" (`records/compare.md`).
 - `make tables` renews the committed gm/ID tables in `sizing/tables`, and `python3 -m sizing.lna --shipped` prints the calculation of the shipped sizes.
 
@@ -243,9 +249,9 @@ Records outside CI:
 | `bench/` | ngspice testbenches, the supply feed and power-up orders that every bench shares, and the post-processing; `bench/diff/` holds sarwi_diff's decks |
 | `layout/` | the cores' Magic scripts, their shared drawing procedures, the GDS step for rhigh and the picture script |
 | `sizing/` | gm/ID tables (generated by `python3 -m sizing.tables`), the sizing calculation with its differential half circuits, the search, the frontier, the twelve-point comparison and the spiral estimates |
-| `model/` | the Verilog-A model, its parameter fit from block runs and the model testbench, and the linearity sweep |
+| `model/` | both Verilog-A models, their parameter fits from block runs, the closed-form IM3 of the model's core, the model testbenches and the linearity sweep |
 | `tools/` | set-up, records, the rerun helper, the netlist forms, the margins tool and the layout rule script |
 | `records/` | the crossings configurations, and the records of the make targets outside CI |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, their own cases and the planted faults |
-| `doc/` | datasheet with its curves, design review table, design failure notes and the core's layout picture |
+| `doc/` | the datasheets of sarwi (`datasheet.md`) and sarwi_diff (`datasheet_diff.md`) with their curves, the design review table, design failure notes and the cores' layout pictures |

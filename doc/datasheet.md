@@ -161,7 +161,7 @@ The start-up plot shows the supply, then the reference, at tt and ss_cold: node 
 
 `model/lna.va` is a behavioural model of the whole LNA for OpenVAF, with the ports of the `lna` subcircuit (RFIN, RFOUT, VDD, VSS). It contains the pads, Lg and Ls with their loss, the core's input as a gate resistance rg in series with cgs, a transconductance g1 with square and cubic terms (g2, g3) through one pole fp, a drain-to-gate capacitance cgd, the output tank (Ld with its loss, gout, cout), the output match, the VDD bank and white noise sources. For large signals the drain current stops at zero and at the drain's headroom knee (tanh(V(D) / vknee)), and the controlling swing is bounded at 0.2 V, where the fitted polynomial ends.
 
-The model testbench (`python3 -m model.bench`, the command testbench `model` of the sign-off) fits every parameter at the corner from block runs of the extracted core and the output match, never from the whole LNA's S21: AC admittances of `lna_core` at 2.44 GHz with its source through Ls and its drain AC-shorted, the output match as a two-port, the inductors and pads of the top level, a DC sweep of the drain current against the gate (g1 at DC, g2, g3) and against the drain (vknee), and .noise into the drain short (gnd). It then simulates the model and the transistors in one deck.
+The model testbench (`python3 -m model.bench`, the command testbench `model` of the sign-off) fits every parameter at the corner from block runs of the extracted core and the output match, never from the whole LNA's S21: AC admittances of `lna_core` at 2.44 GHz with its source through Ls and its drain AC-shorted, the output match as a two-port, the inductors and pads of the top level, a DC sweep of the drain current against the gate (g1 at DC, g2) and against the drain (vknee), .noise into the drain short (gnd), and a two-tone transient of the core alone (g3). It then simulates the model and the transistors in one deck.
 
 | Figure at tt | Model | Transistors, extracted |
 |---|---|---|
@@ -169,12 +169,22 @@ The model testbench (`python3 -m model.bench`, the command testbench `model` of 
 | S11 at 2.44 GHz | -34.9 dB | -42.8 dB |
 | S11, worst in band | -23.9 dB | -24.1 dB |
 | NF at 2.44 GHz | 2.77 dB | 2.52 dB |
-| IIP3, -35 dBm a tone | -7.0 dBm | -9.15 dBm |
+| IIP3, -35 dBm a tone | -7.82 dBm | -9.15 dBm |
 | Input P1dB | -15.0 dBm | -15.5 dBm |
 
-The S21 error of 0.079 dB is the locked model_agreement row. The model's NF is 0.25 dB high, because the drain noise is fitted with the gate shorted and its correlation with the gate noise is left out. Its IIP3 is about 2 dB optimistic: the model carries the curvature of the DC transfer only, and the rest of the transistors' third-order distortion was not separated. The gain against input power agrees with the transistors within 0.33 dB from -30 to -10 dBm, so the model's compression can be used. The bound on the controlling swing is a chosen value: 0.3 V in its place moves the model's P1dB by 0.4 dB.
+The S21 error of 0.079 dB is the locked model_agreement row. The model's NF is 0.25 dB high, because the drain noise is fitted with the gate shorted and its correlation with the gate noise is left out. Its IIP3 is 1.33 dB optimistic, over the goal of 1 dB, which stays open in `signoff/pending` (see below). The gain against input power agrees with the transistors within 0.33 dB from -30 to -10 dBm, so the model's compression can be used. The bound on the controlling swing is a chosen value: 0.3 V in its place moves the model's P1dB by 0.4 dB.
 
-`make linearity` sweeps the model from -50 to -10 dBm a tone and reruns the transistors' tone testbench at five levels (`records/linearity.txt`).
+The cubic term g3 is fitted from a two-tone run of the core alone (2.420 and 2.460 GHz), with its drain held by a source at its operating voltage and its gate driven as in the LNA, through Lg, the pad, the testbench's 100 pF and 50 ohm, by the two-tone testbench's EMF at -35 dBm a tone. g3 is the value for which the model's own IM3 drain current in the same terminations, worked out in closed form by `model/volterra.py` (the cubic term, and the square term mixing with its second-order products fed back through Ls and the gate network), equals the transistors'. g2 stays the DC sweep's. The goal of 1 dB on IIP3 took three attempts (`make linearity`, model at tt, against the transistors' -9.15 dBm):
+
+| Cubic term from | g3 (S/V^2) | Model IIP3 | Error |
+|---|---|---|---|
+| DC gate sweep | 0.109 | -7.01 dBm | +2.14 dB |
+| two-tone block run, gate held by an ideal source | 0.117 | -7.32 dBm | +1.83 dB |
+| two-tone block run through the gate network (shipped) | 0.132 | -7.82 dBm | +1.33 dB |
+
+With the gate held, the core's IM3 current came out only 15% over the DC sweep's. Through the gate network, the core's IM3 current relative to the cube of its fundamental was 2.1 times that with the gate held (diagnostic runs at 2 ps), so most of the missing distortion enters at the gate, where the input network turns the nonlinear gate current into gate voltage. The remaining 1.33 dB is not separated. The block run keeps the drain AC-shorted, so a share from the drain's swing cannot enter the fit. The transistors' IM3 slope is 2.90 from -41 to -35 dBm (`make records`), so terms above the third order, which a cubic model does not carry, also add to their IM3 at -35 dBm.
+
+`make linearity` sweeps the model from -50 to -10 dBm a tone, reruns the transistors' tone testbench at five levels and reads their two-tone testbench at -35 dBm (`records/linearity.txt`, about 15 minutes).
 
 ![Linearity of the model](linearity.png)
 
@@ -237,4 +247,4 @@ The core's layout, its DRC and LVS results and its own layout rule checks are de
 - S22 has no row and is not held at any value.
 - Only the 105 uA reference was simulated. A reference with its own noise or a different value was not characterised.
 - Mismatch was run at tt only (20 samples in sign-off, 100 in the records).
-- The model was compared with the transistors at tt, and at ss_hot_bcs once (S21 error 0.098 dB). Its parameters are fitted at each corner, but its linearity was compared at tt only.
+- The model was compared with the transistors at the five corners by `make model_record` (`records/model_sarwi.txt`: S21 within 0.10 dB, S11 in band within 0.92 dB, NF 0.21 to 0.32 dB high, IIP3 from 0.45 dB pessimistic at ss_cold to 1.33 dB optimistic at tt). Its gain against input power was compared at tt only.

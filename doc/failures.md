@@ -115,3 +115,15 @@ Where an N net crosses back on Metal4, the stack down to its group's Metal2 stri
 
 ## lna_core_diff: narrow lines on the source, gate and drain paths
 The first drawing took S and G from row B down to C_EXT on lines 0.34 and 0.6 um wide and D to its pins on the 0.34 um lanes. Extracted with wire resistance (`make wire_resistance VERSION=sarwi_diff`), Sdd21 fell by up to 1.74 dB, NF rose by up to 0.54 dB and Sdd11 in band reached -11.9 dB at ss_hot_bcs, twice sarwi's losses. The capacitance-only sign-off showed none of it. The S descent is now 1.5 um wide, the G line 1.5 to 2.2 um, and the D lines widen under row A and the ring, which halves the losses (Sdd21 at most 1.05 dB, NF at most 0.34 dB, Sdd11 in band at worst -13.6 dB).
+
+## Model IIP3 from the DC transfer and from a held gate
+Both models took g3 from a DC gate sweep and were optimistic on IIP3 at tt: sarwi's by 2.14 dB and sarwi_diff's by 2.56 dB. A two-tone run of the core alone with its gate held by an ideal source found only 15% more IM3 current than the sweep, and left sarwi's model 1.83 dB optimistic. Driven through its gate network as in the LNA (Lg, pad, 100 pF and 50 ohm), the core gave 2.1 times the IM3 current for the cube of its fundamental, because the nonlinear gate current turns into gate voltage there. g3 is now fitted in those terminations, and the errors are 1.33 dB (sarwi, still over the 1 dB goal) and 0.82 dB (sarwi_diff).
+
+## Differential model: drain sweep short of its bias
+The differential model's drain sweep moves both drains from one source with each half's bias as an offset. At ss_hot_bcs and ff_cold its last point fell a few nanovolts under the bias voltage, which is written with nine digits, and the knee fit refused it. The fit now takes the sweep's last point as the bias once it lies within 1 uV of it.
+
+## Differential model: figures printed after the next analysis
+The compare deck first printed Sdd11 in band after the sp run at 2.44 GHz, when the band's vectors belonged to the plot before, and the log held no value for any figure. Each group of figures is now printed right after its own analysis.
+
+## A doubled C_EXTN cannot be drawn
+A C_EXTN drawn at twice its area (14.1 um in place of 10 um) was tried as the differential model's planted slip. The layout script stops on it, because the larger plate reaches under the cell's lower edge and the script then draws an empty Metal6 rectangle. The planted slip became the N half's gate inductor typed as 16.05 nH, which the balance row catches and the model follows.
