@@ -4,7 +4,7 @@ import sys
 from model.bench import TONE_PIN_DBM, TONES, TRANSIENT_START, TRANSIENT_WINDOW, control_start, environment, \
     twotone_iip3, write_parameters
 from model.fit import FREQUENCY, GUARD_V, ROOT, FitError, renamed_element, run_deck
-from model.fit_diff import HALVES, DiffTopLevel, diff_fixture_lines, fit_diff, model_card
+from model.fit_diff import HALVES, TOP_FILE, diff_fixture_lines, fit_diff, model_card
 
 OSDI = ROOT / "build" / "model" / "lna_diff.osdi"
 MODEL = "sarwi_diff_model"
@@ -176,8 +176,7 @@ def main():
         write_parameters(folder / "model_parameters.txt", parameters, checks)
 
         # model and transistors in one deck
-        top_file = folder / "lna_diff_top.spice"
-        top_file.write_text(DiffTopLevel(top_path).without_cells())
+        top_file = folder / TOP_FILE
         head = [f".include {header}", f".include {netlist}"]
         figures = {}
         for name, (deck, names) in (("model_compare", compare_deck(head, top_file, card, fixture)),

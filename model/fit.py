@@ -361,13 +361,16 @@ def knee_deck(header, netlist, top, fixture, gate_v, drain_v):
     return "\n".join(lines) + "\n", ["knee_points"]
 
 
-def gate_network(top, emf_lines, rfin="RFIN", gate="G", suffix=""):
-    """the LNA's input in front of a gate: the bench's source and blocking capacitor, the pad and Lg"""
+def gate_network(emf_lines, lg, shunts, nets, rfin, suffix=""):
+    """the LNA's input in front of a gate: the bench's source and blocking capacitor, the pad and Lg
+
+    nets maps the top level's input, gate and VSS to the deck's, and rfin is the deck's input net.
+    """
     lines = list(emf_lines)
     lines += [f"RSOURCE{suffix} EMF{suffix} SOURCE{suffix} {SOURCE_OHM:g}",
               f"CBLOCK{suffix} SOURCE{suffix} {rfin} {BLOCK_F:g}"]
-    lines += [shunt.line({top.rfin: rfin, top.vss: "0"}, name=f"{shunt.name}T") for shunt in top.shunts(top.rfin)]
-    lines.append(top.lg.line({top.rfin: rfin, top.gate: gate}))
+    lines += [shunt.line(nets, name=f"{shunt.name}T") for shunt in shunts]
+    lines.append(lg.line(nets))
     return lines
 
 
@@ -398,7 +401,9 @@ def twotone_block_deck(header, netlist, top, fixture, drain_v, amplitude=BLOCK_S
     # in double precision, and the transient then stops at its first step.
     emf = [f"VTONE1 EMF1 0 dc 0 sin(0 {amplitude:.9g} {tones[0]:g})",
            f"VTONE2 EMF EMF1 dc 0 sin(0 {amplitude:.9g} {tones[1]:g})"]
-    lines += core_fixture(top, fixture, gate_network(top, emf), drain_v=drain_v)
+    nets = {top.rfin: "RFIN", top.gate: "G", top.vss: "0"}
+    lines += core_fixture(top, fixture, gate_network(emf, top.lg, top.shunts(top.rfin), nets, "RFIN"),
+                          drain_v=drain_v)
 
     # IM3 is 60 dB under the tones.
     stop = BLOCK_START + BLOCK_WINDOW

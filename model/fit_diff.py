@@ -3,23 +3,25 @@ from pathlib import Path
 
 import numpy as np
 
-from model.fit import BLOCK_F, BLOCK_START, BLOCK_STEP, BLOCK_TONES, BLOCK_WINDOW, BOLTZMANN, FREQUENCY, GUARD_V, \
-    KNEE_START_V, KNEE_STEP_V, OMEGA, ROOT, SENSE_OHM, SOURCE_OHM, SWEEP_STEP_V, SWEEP_V, FitError, complex_of, \
+from model.fit import BLOCK_START, BLOCK_STEP, BLOCK_TONES, BLOCK_WINDOW, BOLTZMANN, FREQUENCY, GUARD_V, \
+    KNEE_START_V, KNEE_STEP_V, OMEGA, ROOT, SENSE_OHM, SWEEP_STEP_V, SWEEP_V, FitError, TopLevel, complex_of, \
     complex_prints, fit_drain_noise, fit_input, fit_knee, fit_match, fit_polynomial, fit_pole, fixture_lines, \
-    gate_drive, read_subckt, read_sweep, run_deck, series_rc, series_rl, shunt_c, spice_lines, tone_phasors, \
-    two_port
+    gate_drive, gate_network, read_subckt, read_sweep, run_deck, series_rc, series_rl, shunt_c, spice_lines, \
+    tone_phasors, two_port
 from model.volterra import first_order_current, fit_g3, im3_current
 
 HALVES = ("p", "n")
-CELLS = ("lna_core_diff", "output_match")
+TOP_FILE = "lna_diff_top.spice"     # the top level without its cells, written by the fit beside its runs
 # Each half's EMF of the differential two-tone bench at -35 dBm a tone from 100 ohm
 HALF_SOURCE_V = math.sqrt(0.8 * 10 ** (-35 / 10)) / 2
 
 
 # TOP LEVEL
 
-class DiffTopLevel:
+class DiffTopLevel(TopLevel):
     """the parts of lna_diff around the core, each given the role that the model has for it"""
+
+    CELLS = ("lna_core_diff", "output_match")
 
     def __init__(self, path):
         self.path, self.includes, self.instances, self.ports = read_subckt(path, "lna_diff", inductors=True)
@@ -78,20 +80,6 @@ class DiffTopLevel:
             if self.net_of(instance) not in nets:
                 raise FitError(f"{path}: {instance.name} loads a net that the model does not have")
 
-    def only(self, cell):
-        found = [instance for instance in self.instances if instance.cell == cell]
-        if len(found) != 1:
-            raise FitError(f"{self.path}: {len(found)} instances of {cell}, expected one")
-        return found[0]
-
-    def inductor(self, one, other):
-        found = [instance for instance in self.instances
-                 if any(word.lower().startswith("l=") for word in instance.parameters)
-                 and sorted(instance.nodes) == sorted([one, other])]
-        if len(found) != 1:
-            raise FitError(f"{self.path}: {len(found)} inductors between {one} and {other}, expected one")
-        return found[0]
-
     def centre_tapped(self, one, other):
         found = [instance for instance in self.instances
                  if len(instance.nodes) == 3 and instance.nodes[:2] == [one, other]
@@ -100,28 +88,12 @@ class DiffTopLevel:
             raise FitError(f"{self.path}: {len(found)} centre-tapped inductors from {one} to {other}, expected one")
         return found[0]
 
-    def net_of(self, shunt):
-        return shunt.nodes[0] if shunt.nodes[1] == self.vss else shunt.nodes[1]
-
     def shunts(self, net):
         fixed = {id(self.ret)} if self.ret is not None else set()
         return [instance for instance in self.instances
                 if len(instance.nodes) == 2 and id(instance) not in fixed
-                and instance not in self.lg.values() and instance.cell not in CELLS
+                and instance not in self.lg.values() and instance.cell not in self.CELLS
                 and self.vss in instance.nodes and self.net_of(instance) == net]
-
-    def own_includes(self):
-        targets = [(self.path.parent / include).resolve() for include in self.includes]
-        return [target for target in targets if target.stem not in CELLS]
-
-    def without_cells(self):
-        """the top level as a deck fragment: its own includes, parameters and subcircuit"""
-        text = [f".include {target}" for target in self.own_includes()]
-        for raw in self.path.read_text().splitlines():
-            words = raw.split()
-            if not words or words[0].lower() != ".include":
-                text.append(raw)
-        return "\n".join(text) + "\n"
 
 
 def diff_fixture_lines(feed=ROOT / "bench" / "feed.spice", fixture=ROOT / "bench" / "diff" / "fixture.spice"):
@@ -284,13 +256,10 @@ def twotone_block_deck(header, netlist, top, top_file, fixture, drain_v, amplitu
     gates = []
     for half, sign in (("p", 1), ("n", -1)):
         node = half.upper()
-        gates += [f"VTONE{node}1 EMF{node}1 0 dc 0 sin(0 {sign * amplitude:.9g} {tones[0]:g})",
-                  f"VTONE{node}2 EMF{node} EMF{node}1 dc 0 sin(0 {sign * amplitude:.9g} {tones[1]:g})",
-                  f"RSOURCE{node} EMF{node} SOURCE{node} {SOURCE_OHM:g}",
-                  f"CBLOCK{node} SOURCE{node} RFIN{node} {BLOCK_F:g}",
-                  top.lg[half].line({top.rfin[half]: f"RFIN{node}", top.gate[half]: f"G{node}"})]
-        gates += [shunt.line({top.rfin[half]: f"RFIN{node}", top.vss: "0"}, name=f"{shunt.name}T")
-                  for shunt in top.shunts(top.rfin[half])]
+        emf = [f"VTONE{node}1 EMF{node}1 0 dc 0 sin(0 {sign * amplitude:.9g} {tones[0]:g})",
+               f"VTONE{node}2 EMF{node} EMF{node}1 dc 0 sin(0 {sign * amplitude:.9g} {tones[1]:g})"]
+        nets = {top.rfin[half]: f"RFIN{node}", top.gate[half]: f"G{node}", top.vss: "0"}
+        gates += gate_network(emf, top.lg[half], top.shunts(top.rfin[half]), nets, f"RFIN{node}", node)
     lines += core_fixture(top, fixture, gates, drain_v=drain_v)
     lines += [
         ".option reltol=1e-5",
@@ -378,7 +347,7 @@ def fit_diff(folder, header, netlist, top_path=ROOT / "spice" / "lna_diff.spice"
     folder = Path(folder)
     top = DiffTopLevel(top_path)
     fixture = diff_fixture_lines() if fixture is None else fixture
-    top_file = folder / "lna_diff_top.spice"
+    top_file = folder / TOP_FILE
     top_file.write_text(top.without_cells())
 
     # top-level parts and the output matches
