@@ -19,7 +19,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean \
 	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep forms_diff wire_resistance \
-	coupling_extracted compression_diff model_record
+	coupling_extracted compression_diff model_record match_record
 
 all: netlists layout model build/sizing/tables/done
 
@@ -42,12 +42,13 @@ build/model/%.osdi: model/%.va
 model: build/model/lna.osdi build/model/lna_diff.osdi
 
 # LAYOUT
-# Magic draws the core and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
+# Magic draws each cell and writes its GDS, then KLayout adds the rhigh layers that Magic leaves
 # out. Magic reports a Tcl error and still exits 0, so the rule checks that a fresh GDS exists.
-DRAWN := lna_core lna_core_diff
+DRAWN := lna_core lna_core_diff output_match
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/core.tcl layout/shapes.tcl layout/rhigh_layers.py
+build/layout/lna_core.gds build/layout/lna_core_diff.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/rhigh_layers.py
 	@mkdir -p build/layout
 	rm -f build/layout/$*.magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.magic.log 2>&1
@@ -90,7 +91,7 @@ signoff: netlists layout model build/sizing/tables/done
 	@cat signoff/pending
 
 # LAYOUT RULES
-# LU.b and the wide-metal spaces, measured again on the drawn core
+# LU.b and the wide-metal spaces, measured again on each drawn cell
 rules: layout
 	@for cell in $(DRAWN); do \
 	  echo "$$cell:"; $(PYTHON_EXE) tools/layout_rules.py build/layout/$$cell.gds --cell $$cell || exit 1; \
@@ -111,6 +112,11 @@ feed_sweep: netlists layout model
 # benches; about 15 minutes for sarwi
 linearity: netlists layout model
 	python3 -m model.linearity
+
+# Each amplifier with the output match as its schematic and as extracted, side by side at the five corners
+match_record: netlists layout model
+	python3 tools/match_record.py sarwi
+	python3 tools/match_record.py sarwi_diff
 
 # Both models against the transistors at the five corners: gain, input match, NF and IIP3
 model_record: netlists layout model

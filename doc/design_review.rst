@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of sarwi was reviewed before any design work, the first whole circuit was reviewed once it ran, and the revised plan for the drawn core was read again. The table keeps each finding that held, its severity, the fix, and the test or run that covers it. Runs named ``sign-off`` come from ``signoff run signoff/sarwi.toml``, where the core is the extracted layout and the output match its schematic; ``records`` from ``make records``, ``crossings`` from ``make crossings`` and ``feed sweep`` from ``make feed_sweep``, all outside CI. Every figure says whether it is extracted or schematic.
+The plan of sarwi was reviewed before any design work, the first whole circuit was reviewed once it ran, and the revised plan for the drawn core was read again. The table keeps each finding that held, its severity, the fix, and the test or run that covers it. Runs named ``sign-off`` come from ``signoff run signoff/sarwi.toml``, where the core is the extracted layout and, until the match was drawn (see the last section), the output match its schematic; ``records`` from ``make records``, ``crossings`` from ``make crossings`` and ``feed sweep`` from ``make feed_sweep``, all outside CI. Every figure says whether it is extracted or schematic.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ Before the layout, ``make crossings_diff`` ran sarwi_diff's rows on its schemati
 Models
 ------
 
-The plan's new part (the differential model, the drawn output match and the operating modes) was reviewed as well. Its finding on the models, E5, is kept here; the findings on the modes and the drawn match stay with those parts, which are not built yet, and CI time (E4) is recorded in the README after each change. The figures come from ``make linearity`` (``records/linearity.txt``, ``records/linearity_diff.txt``), model against extracted transistors at tt.
+The plan's new part (the differential model, the drawn output match and the operating modes) was reviewed as well. Its finding on the models, E5, is kept here, the drawn match's in the next section; the findings on the modes stay with that part, which is not built yet, and CI time (E4) is recorded in the README after each change. The figures come from ``make linearity`` (``records/linearity.txt``, ``records/linearity_diff.txt``), model against extracted transistors at tt.
 
 .. list-table::
    :header-rows: 1
@@ -222,4 +222,35 @@ The plan's new part (the differential model, the drawn output match and the oper
      - low
      - The models' IIP3 goal (within 1 dB of the transistors' two-tone at tt) had no mechanism. Both models took g2 and g3 from a DC gate sweep: sarwi's model gave -7.01 dBm against -9.15 dBm (2.14 dB optimistic), sarwi_diff's -4.11 dBm against -6.67 dBm (2.56 dB).
      - g3 of each model, and of each half of sarwi_diff's, is fitted from a two-tone run of the core alone (2.420 and 2.460 GHz, drain held at its operating voltage), matching its IM3 drain current to the model's own, worked out in closed form (``model/volterra.py``). With the gate held by an ideal source the core's IM3 was only 15% over the sweep's, and sarwi's error was 1.83 dB. The gate is now driven through the model's own gate network (Lg, pad, 100 pF, 50 ohm), where the core's IM3 relative to the cube of its fundamental is 2.1 times as large.
-     - ``make linearity``: sarwi's model -7.82 dBm against -9.15 dBm, 1.33 dB optimistic, over the goal after three recorded attempts and listed in ``signoff/pending``; sarwi_diff's model -5.85 dBm against -6.67 dBm, 0.82 dB, within the goal. ``make model_record`` gives both models at the five corners. ``tests/test_volterra.py`` checks the closed form against ngspice transients of the model's equations, with the gate held and behind a gate network.
+     - ``make linearity``: sarwi's model -7.82 dBm against -9.15 dBm, 1.33 dB optimistic, over the goal after three recorded attempts and listed in ``signoff/pending``; sarwi_diff's model -5.85 dBm against -6.67 dBm, 0.82 dB, within the goal. With both cells extracted after the match was drawn: -7.80 against -9.13 dBm (1.33 dB) and -5.83 against -6.65 dBm (0.81 dB). ``make model_record`` gives both models at the five corners. ``tests/test_volterra.py`` checks the closed form against ngspice transients of the model's equations, with the gate held and behind a gate network.
+
+The drawn output match
+----------------------
+
+``output_match`` is drawn once (``layout/output_match.tcl``) and used by sarwi and by both halves of sarwi_diff, so every row of both amplifiers now runs with both leaf cells extracted. The findings below came up while drawing it. ``match record`` is ``make match_record`` (``records/match_sarwi.txt``, ``records/match_sarwi_diff.txt``): each amplifier at the five corners with the match as its schematic and as extracted, the core extracted in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - O1
+     - medium
+     - The GDS step that adds the rhigh layers took every PolyRes body, so it would have drawn nSD, pSD and EXTBlock over RCD2 as well. The kit's LVS deck takes an rsil only where none of those implants lies, so RCD2 would have dropped out of the extraction. Seen by reading the step before the first run of the match.
+     - ``layout/rhigh_layers.py`` leaves out every body under the rsil marker (RES), which Magic writes with the rsil's own layers.
+     - ``tests/test_rhigh_layers.py`` (an rhigh gets the layers, an rsil beside it none); LVS of ``output_match`` in ``signoff run signoff/output_match.toml``: 3 devices and 3 ports match.
+   * - O2
+     - medium
+     - The planted slip of sarwi, the shunt branch wired to D, was a patch of the schematic alone. Once the rows ran on the extracted match, the unchanged layout hid it: sarwi's sign-off ended SIGNOFF FAIL on the faults check, with no item of the S21 row going from pass to fail.
+     - The slip is now planted in the schematic and the layout alike (RCD2's north head raised to CD1's top plate), so LVS still matches and the rows see the detuned tank. A slip in the layout alone is the match's own fault: RCD2's TopVia1 to CD2's top plate left out, which LVS of the match catches.
+     - ``signoff run signoff/sarwi.toml``: the S21 row catches the slip (2.03 dB at ss_hot in a copy with the patch, ``signoff sim`` at ss_hot and tt); ``signoff run signoff/output_match.toml``: LVS catches the missing via.
+   * - O3
+     - low
+     - The drawn match adds about 13 fF of wiring: 1.9 fF from D to VSS, 1.2 fF across CD1, 4.3 fF from RFOUT to VSS (mostly CD1's bottom plate over the substrate, on the low-impedance side as planned) and 4.1 fF from CD2's top plate to VSS. The extraction also leaves RCD2's body as a net of its own, coupled by under 1 fF and tied to ground by signoff through 1e15 ohm.
+     - None needed: the match was not re-centred. S21 moves by at most 0.09 dB (sarwi) and 0.10 dB (sarwi_diff), NF and IIP3 by at most 0.03 dB. S22 at 2.44 GHz moves by up to 1.3 dB in either direction with the corner, and its worst over the five corners improves from -9.35 to -10.10 dB (sarwi, ff_cold) and Sdd22's from -9.25 to -9.96 dB (sarwi_diff).
+     - match record, extracted.
+

@@ -9,6 +9,7 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
 PSD = (14, 0)
+RES = (24, 0)  # rsil's marker: an rsil keeps the layers Magic writes
 
 GROW = 0.18    # each added layer over the resistor's poly
 CLOSE = 0.16   # gap between the added pSD and the tie ring's pSD that is filled
@@ -26,7 +27,7 @@ def add_rhigh_layers(layout, top):
     def region(pair):
         return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
 
-    bodies = region(POLYRES)
+    bodies = region(POLYRES).not_interacting(region(RES))
     if bodies.is_empty():
         return 0
     poly = (region(GATPOLY) + bodies).merged().interacting(bodies)

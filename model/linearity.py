@@ -12,7 +12,7 @@ import numpy as np
 
 from model.bench import twotone_post
 from model.fit import ROOT, FitError, read_log, run_deck
-from tools.rerun import RerunError, rerun, signoff_sim
+from tools.rerun import RerunError, rerun, signoff_sim, sim_command
 
 LEVELS_DBM = np.arange(-50.0, -9.5, 1.0)
 SLOPE_LEVELS_DBM = (-50.0, -46.0)        # low enough that fifth-order terms stay out of the slope
@@ -227,8 +227,7 @@ def plot(path, sweep, checks, twotone, title):
 
 def run_design(name, design, work, reuse):
     made = work / name
-    command = shlex.join(["signoff", "sim", design.config, *BENCHES, "--corner", "tt", "--samples", "0",
-                          "-j", "2", "--out", str(made.relative_to(ROOT) if made.is_relative_to(ROOT) else made)])
+    command = shlex.join(sim_command(design.config, BENCHES, made, ["tt"]))
     if not reuse:
         work.mkdir(parents=True, exist_ok=True)
         try:

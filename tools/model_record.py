@@ -21,16 +21,15 @@ Design = namedtuple("Design", "config store record about columns")
 DESIGNS = {
     "sarwi": Design(
         config="signoff/sarwi.toml", store="build/model_record", record="records/model_sarwi.txt",
-        about="sarwi's model, fitted at each corner from block runs of the extracted lna_core and the schematic "
-              "output_match",
+        about="sarwi's model, fitted at each corner from block runs of the extracted lna_core and output_match",
         columns=(Column("S21 (dB)", "{:.2f}", "model_s21_db", "model", "lna_s21_db"),
                  Column("S11 band (dB)", "{:.2f}", "model_s11_band_db", "model", "lna_s11_band_db"),
                  Column("NF (dB)", "{:.2f}", "model_nf_db", "noise", "nf_db"),
                  Column("IIP3 (dBm)", "{:.2f}", "model_iip3_dbm", "twotone", "iip3_dbm"))),
     "sarwi_diff": Design(
         config="signoff/sarwi_diff.toml", store="build/model_record_diff", record="records/model_sarwi_diff.txt",
-        about="sarwi_diff's model, fitted at each corner from block runs of the extracted lna_core_diff and the "
-              "schematic output_match",
+        about="sarwi_diff's model, fitted at each corner from block runs of the extracted lna_core_diff and "
+              "output_match",
         columns=(Column("Sdd21 (dB)", "{:.2f}", "model_sdd21_db", "model", "lna_sdd21_db"),
                  Column("Sdd11 band (dB)", "{:.2f}", "model_sdd11_band_db", "model", "lna_sdd11_band_db"),
                  Column("Scc21 (dB)", "{:.2f}", "model_scc21_db", "model", "lna_scc21_db"),
@@ -60,10 +59,11 @@ def read_corner(store, design, corner):
     return [(found["model"][column.model], found[column.bench][column.figure]) for column in design.columns]
 
 
-def table(design, rows):
-    width = 28
+def table(design, rows, heading="model / transistors / diff"):
+    """one line per corner, each column's pair and their difference, first less second"""
+    width = max(28, len(heading) + 2)
     head = f"{'corner':<11}" + "".join(f"{column.label:>{width}}" for column in design.columns)
-    under = f"{'':<11}" + "".join(f"{'model / transistors / diff':>{width}}" for _ in design.columns)
+    under = f"{'':<11}" + "".join(f"{heading:>{width}}" for _ in design.columns)
     lines = [head, under]
     for corner, values in rows.items():
         cells = []
@@ -84,6 +84,19 @@ def worst_errors(design, rows):
     return result
 
 
+def comparison(design, rows, heading="model / transistors / diff",
+               title="Greatest difference, model less transistors:", digits=2):
+    """the table of every corner, then the greatest difference of each column"""
+    lines = table(design, rows, heading) + ["", title]
+    lines += [f"  {label}: {difference:+.{digits}f} at {corner}" for label, difference, corner in worst_errors(design, rows)]
+    return lines
+
+
+def write_record(design, lines):
+    (ROOT / design.record).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/model_record.py")
     parser.add_argument("design", choices=sorted(DESIGNS))
@@ -93,8 +106,7 @@ def main(argv=None):
     store = ROOT / design.store
 
     try:
-        command = ["signoff", "sim", design.config, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
-                   "-j", "2", "--out", design.store]
+        command = rerun.sim_command(design.config, BENCHES, store, CORNERS)
         if not arguments.reuse:
             rerun.signoff_sim(design.config, BENCHES, store, CORNERS)
         rows = {corner: read_corner(store, design, corner) for corner in CORNERS}
@@ -103,15 +115,10 @@ def main(argv=None):
         return 1
 
     lines = [f"Made by python3 tools/model_record.py {arguments.design}, from: {shlex.join(command)}", "",
-             f"{design.about}, against the transistors of the same run (tagged model and extracted core).",
+             f"{design.about}, against the transistors of the same run (tagged model and extracted).",
              "The model's figures come from its own bench, model; the transistors' from the same bench and from",
              "the noise and two-tone benches at the same corner.", ""]
-    lines += table(design, rows)
-    lines += ["", "Greatest difference, model less transistors:"]
-    lines += [f"  {label}: {difference:+.2f} at {corner}" for label, difference, corner in worst_errors(design, rows)]
-    record = ROOT / design.record
-    record.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_record(design, lines + comparison(design, rows))
     return 0
 
 

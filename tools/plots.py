@@ -550,7 +550,7 @@ def main():
         return 1
 
     made = "make plots (python3 tools/plots.py" + (f" --design {arguments.design})" if prefix else ")")
-    text = "\n".join([f"Written by {made} from the extracted core.", ""] + lines)
+    text = "\n".join([f"Written by {made} from the extracted core and output match.", ""] + lines)
     print(text)
     (store / "record.txt").write_text(text + "\n")
     record.write_text(text + "\n")

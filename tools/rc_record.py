@@ -277,7 +277,8 @@ def record(version, store):
         f"({shown(configs['rc'])}). Each runs {' and '.join(benches)} at the five corners in one signoff sim",
         "call with --samples 0, and every figure below comes from those runs (tagged extracted).",
         f"Every run's cells.spice was read. The rc runs carry {rc_counts} wire resistors in {design.core} and",
-        "the c runs none (the 1e15 ohm ties that signoff gives floating nets are not counted).",
+        "the c runs none (the 1e15 ohm ties that signoff gives floating nets are not counted). Every other",
+        "drawn cell of the configuration is extracted with capacitance only in both.",
         f"{columns_text(design.columns)} are at 2.44 GHz, and the in-band match is the worst from 2.400 to 2.4835 GHz.",
     ]
     if design.samples:

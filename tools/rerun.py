@@ -15,8 +15,9 @@ class RerunError(Exception):
     pass
 
 
-def signoff_sim(config, benches, out, corners, samples=0, at=(), timeout=None):
-    """one signoff sim call whose runs land in out/spec/BENCH/CORNER, with its output in out.log beside it"""
+def sim_command(config, benches, out, corners, samples=0, at=(), variables=()):
+    """the signoff sim call whose runs land in out/spec/BENCH/CORNER; variables are NAME=VALUE entries of the
+    configuration's [vars]"""
     out = Path(out)
     root = Path(__file__).resolve().parents[1]
     where = out.relative_to(root) if out.is_absolute() and out.is_relative_to(root) else out
@@ -24,7 +25,18 @@ def signoff_sim(config, benches, out, corners, samples=0, at=(), timeout=None):
                "--samples", str(samples), "-j", "2", "--out", str(where)]
     for setting in at:
         command += ["--at", setting]
+    for setting in variables:
+        command += ["-D", setting]
+    return command
+
+
+def signoff_sim(config, benches, out, corners, samples=0, at=(), timeout=None, variables=()):
+    """run sim_command, with its output in out.log beside the runs"""
+    out = Path(out)
+    root = Path(__file__).resolve().parents[1]
+    command = sim_command(config, benches, out, corners, samples, at, variables)
     log_path = out.parent / f"{out.name}.log"
+    log_path.parent.mkdir(parents=True, exist_ok=True)
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     if result.returncode != 0:

@@ -2,7 +2,7 @@
 
 sarwi is a 2.44 GHz low-noise amplifier for the 2.400 to 2.4835 GHz ISM band on IHP SG13G2, for a low-energy receiver. It is an inductively degenerated cascode of sg13_lv_nmos devices with 12.4 dB of gain, a noise figure of 2.5 dB and 0.98 mW from 1.2 V at typical, bias included. The input device M1 runs in moderate inversion (gm/ID about 16 V^-1 at 0.70 mA). A MIM capacitor C_ext from gate to source sets the input Q together with M1's Cgs, so the real part of the input impedance (gm Ls / Ct) reaches 50 ohm with a source inductor of 1.1 nH and a gate inductor of 10.35 nH at this low current. The bias is self-contained apart from a 105 uA reference current, and it tolerates any power-up order of the supply and the reference. The IP has no logic.
 
-Every figure below is tagged extracted, schematic or model and names the run that made it. "Extracted" means the drawn core (`lna_core`) as extracted by signoff, with the output match as its schematic and the three inductors as lumped models with Q = 10 at 2.44 GHz.
+Every figure below is tagged extracted, schematic or model and names the run that made it. "Extracted" means both drawn leaf cells, the core (`lna_core`) and the output match (`output_match`), as extracted by signoff, with the three inductors as lumped models with Q = 10 at 2.44 GHz, the pads as 150 fF capacitors and the wire loads of the top level between the cells and the pads. Figures marked "before the match was drawn" were taken with the output match as its schematic.
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ Every figure below is tagged extracted, schematic or model and names the run tha
 | Block | Contents | Form |
 |---|---|---|
 | `lna_core` | M1 (35 fingers of 4 um, L 0.13 um), M2 (35 fingers of 2 um), C_ext 150 fF, the reference mirror MR and MB, the level shift RSHIFT and MS, the 20 kohm rhigh choke, the cascode bias stack with its PMOS copy, the clamp MCL, the start-up device MSU, bias decoupling, and the 34 pF VDD bank | drawn (Magic), extracted |
-| `output_match` | CD1 (series, D to RFOUT), RCD2 (11 ohm rsil) in series with CD2 (shunt at RFOUT) | schematic |
+| `output_match` | CD1 (series, D to RFOUT, 283 fF), RCD2 (11 ohm rsil) in series with CD2 (shunt at RFOUT, 266 fF) | drawn (Magic), extracted |
 | Lg, Ls, Ld | series L and R for Q = 10 at 2.44 GHz | lumped models, outside the core |
 | Pads | 150 fF each, the kit's cparasitic | lumped models |
 
@@ -50,32 +50,32 @@ Power-up order: the supply and the reference may come up in any order. The start
 | ss_hot_bcs | slow | 1.08 V | 85 C | bcs |
 | ff_cold | fast | 1.32 V | -40 C | bcs |
 
-Mismatch rows take 20 fixed-seed samples at tt. Seven further crossings (fast and hot at 1.08 V with each passive corner, slow and cold with bcs, fast and cold with wcs, typical at -40 and 85 C) were run once outside CI by `make crossings`, and every row held there (the design review lists their worst figures).
+Mismatch rows take 20 fixed-seed samples at tt. Seven further crossings (fast and hot at 1.08 V with each passive corner, slow and cold with bcs, fast and cold with wcs, typical at -40 and 85 C) were run once outside CI by `make crossings` before the match was drawn (extracted core, match as its schematic), and every row held there (the design review lists their worst figures).
 
 ## Performance
 
-Min, typical and max over the five corners (or over the mismatch samples), with the limit of the specification and the margin of the worst value. Typical is the tt value, and the mean over the samples for a mismatch row. Every row comes from `signoff run signoff/sarwi.toml`, which simulates the extracted core at every corner. signoff prints these rows as "met on the schematic", because the undrawn output match enters as its schematic. The model row compares the Verilog-A model with the same extracted transistors.
+Min, typical and max over the five corners (or over the mismatch samples), with the limit of the specification and the margin of the worst value. Typical is the tt value, and the mean over the samples for a mismatch row. Every row comes from `signoff run signoff/sarwi.toml`, which simulates the extracted core and output match at every corner. The model row compares the Verilog-A model with the same extracted transistors.
 
 | Row | Limit | Min | Typ | Max | Margin | Worst at | Over | Tag |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 9 dB | 11.5 | 12.4 | 12.6 | 2.52 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| S21 at 2.44 GHz | >= 9 dB | 11.5 | 12.4 | 12.6 | 2.46 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | Noise figure at 2.44 GHz, from .noise | <= 5 dB | 1.95 | 2.52 | 3.02 | 1.98 | ss_hot_bcs | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
-| S11, worst from 2.400 to 2.4835 GHz | <= -9 dB | -24.6 | -24.1 | -15.3 | 6.28 | ss_hot_bcs | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
-| IIP3, two-tone transient at 2.420 and 2.460 GHz, -35 dBm a tone | >= -18 dBm | -9.15 | -9.15 | -6.67 | 8.85 | tt | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
-| A 10 mV supply tone from 1 to 100 MHz, worst level at the load below 10 mV | >= 30 dB | 40.0 | 40.9 | 41.8 | 10.0 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
-| Rollett K, least from 0.1 to 10 GHz | >= 1 | 5.86 | 6.45 | 7.58 | 4.86 | ff_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| S11, worst from 2.400 to 2.4835 GHz | <= -9 dB | -24.7 | -24.2 | -15.4 | 6.38 | ss_hot_bcs | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| IIP3, two-tone transient at 2.420 and 2.460 GHz, -35 dBm a tone | >= -18 dBm | -9.13 | -9.13 | -6.68 | 8.87 | tt | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| A 10 mV supply tone from 1 to 100 MHz, worst level at the load below 10 mV | >= 30 dB | 40.0 | 40.8 | 41.7 | 10.0 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| Rollett K, least from 0.1 to 10 GHz | >= 1 | 5.89 | 6.48 | 7.61 | 4.89 | ff_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | \|Delta\|, greatest from 0.1 to 10 GHz | <= 1 | 0.993 | 0.995 | 0.996 | 0.00366 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
-| Whole circuit in a transient: gain of a -35 dBm tone at 2.44 GHz | >= 9 dB | 11.5 | 12.4 | 12.6 | 2.53 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| Whole circuit in a transient: gain of a -35 dBm tone at 2.44 GHz | >= 9 dB | 11.5 | 12.4 | 12.6 | 2.47 | ss_hot | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | The self-biased cascode bias starts from power-up: the gate settles within 1 mV of its final value, 30 us after the reference ramp ends | <= 30 us | 8.12 | 12.4 | 18.7 | 11.3 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | Whole circuit in a transient at typical: gain of a -35 dBm tone at 2.44 GHz | >= 9 dB | 12.4 | 12.4 | 12.4 | 3.39 | tt | tt | extracted |
 | Total power from the supply, reference current included | <= 2 mW | 0.983 | 0.983 | 0.983 | 1.02 | tt | tt | extracted |
-| Verilog-A model against the transistors, S21 at 2.44 GHz | <= 1 dB | 0.0785 | 0.0785 | 0.0785 | 0.921 | tt | tt | model |
-| S21 at 2.44 GHz over mismatch of the bias mirror and core | >= 9 dB | 11.8 | 12.3 | 12.7 | 2.76 | tt sample 7 | 20 samples at tt | extracted |
+| Verilog-A model against the transistors, S21 at 2.44 GHz | <= 1 dB | 0.076 | 0.076 | 0.076 | 0.924 | tt | tt | model |
+| S21 at 2.44 GHz over mismatch of the bias mirror and core | >= 9 dB | 11.8 | 12.3 | 12.6 | 2.77 | tt sample 7 | 20 samples at tt | extracted |
 | Noise figure at 2.44 GHz over mismatch | <= 5 dB | 2.47 | 2.52 | 2.63 | 2.37 | tt sample 7 | 20 samples at tt | extracted |
-| S11 in band over mismatch | <= -9 dB | -24.7 | -23.7 | -22.7 | 13.7 | tt sample 1 | 20 samples at tt | extracted |
+| S11 in band over mismatch | <= -9 dB | -24.7 | -23.8 | -22.8 | 13.8 | tt sample 1 | 20 samples at tt | extracted |
 | Stretch: noise figure at 2.44 GHz, typical, extracted | <= 4 dB | 2.52 | 2.52 | 2.52 | 1.48 | tt | tt | extracted |
 | Stretch: total power with every binding row held | <= 1 mW | 0.983 | 0.983 | 0.983 | 0.0171 | tt | tt | extracted |
-| Peak of node A at power-up, supply, then reference | <= 1.65 V | 1.03 | 1.1 | 1.29 | 0.359 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
+| Peak of node A at power-up, supply, then reference | <= 1.65 V | 1.04 | 1.1 | 1.29 | 0.359 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | Peak of node A at power-up, reference 20 us before the supply | <= 1.65 V | 0.941 | 0.99 | 1.19 | 0.46 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | Peak of node A at power-up, supply and reference ramping together over 100 us | <= 1.65 V | 0.754 | 0.798 | 1.03 | 0.619 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
 | Peak of node A at power-up, supply dip to 0.9 V and back | <= 1.65 V | 0.61 | 0.639 | 0.786 | 0.864 | ss_cold | tt, ss_cold, ss_hot, ss_hot_bcs, ff_cold | extracted |
@@ -86,14 +86,14 @@ Figures that no row limits:
 
 | Figure | Min | Typ | Max | Tag and run |
 |---|---|---|---|---|
-| S22, 2.400 to 2.4835 GHz | -29.5 dB (tt) | -27.2 dB (tt, 2.44 GHz) | -7.2 dB (ff_cold) | extracted, `make plots` |
-| IIP3 at -45 dBm a tone, where the IM3 slope is cubic | | -9.52 dBm | | extracted, `make records` |
-| IM3 slope, -41 to -35 dBm | | 2.90 | | extracted, `make records` |
+| S22, 2.400 to 2.4835 GHz | -28.6 dB (tt) | -28.6 dB (tt, 2.44 GHz) | -7.7 dB (ff_cold) | extracted, `make plots` |
+| IIP3 at -45 dBm a tone, where the IM3 slope is cubic | | -9.52 dBm | | extracted core, match as its schematic, `make records` |
+| IM3 slope, -41 to -35 dBm | | 2.90 | | extracted core, match as its schematic, `make records` |
 | Input P1dB | | -15.5 dBm | | extracted, tone testbench at five levels, `make linearity` |
 | Input P1dB | | -15.0 dBm | | model, `make linearity` |
-| M1 current over 100 mismatch samples | | 698.5 uA mean | sigma 4.24% | extracted, `make records` |
+| M1 current over 100 mismatch samples | | 698.5 uA mean | sigma 4.24% | extracted core, match as its schematic, `make records` |
 
-S22 is the weakest figure of the amplifier. The output notch follows the MIM and device corners, from about 2.36 GHz at ss to 2.56 GHz at ff_cold, so S22 at the band edge rises to -7.2 dB at ff_cold and -8.4 dB at ss_hot_bcs. The load is the 50 ohm of the testbenches, so a block that follows sarwi must accept this return loss, or its input must be matched to the output notch.
+S22 is the weakest figure of the amplifier. The output notch follows the MIM and device corners, from about 2.36 GHz at ss to 2.56 GHz at ff_cold, so S22 at the band edge rises to -7.7 dB at ff_cold and to -9.1 to -9.4 dB at the three slow corners. The load is the 50 ohm of the testbenches, so a block that follows sarwi must accept this return loss, or its input must be matched to the output notch.
 
 ## Bias current and power
 
@@ -132,7 +132,7 @@ The supply table is at 27 C and the temperature table at 1.2 V. The ss and ff co
 | Lg 10.35 nH, planned | 8 turns, 237 um across; 82,300 um2 with 25 um of clearance | `python3 -m sizing.inductors 10.35 1.1 11.6` |
 | Ls 1.1 nH, planned | 3 turns, 119 um across; 28,600 um2 | same |
 | Ld 11.6 nH, planned | 8 turns, 248 um across; 89,000 um2 | same |
-| `output_match`, planned | two MIMs of about 14 um and one rsil, about 500 um2 | schematic sizes |
+| `output_match`, drawn | 39.56 x 20.06 um = 794 um2, inside its substrate tie ring | `signoff run signoff/output_match.toml` |
 | Whole LNA without pads | about 0.23 mm2 | sum of the above |
 
 The inductor sizes are planning estimates from the modified Wheeler expression of "Simple Accurate Expressions for Planar Spiral Inductances" for octagonal spirals on TopMetal2, 8 um wide at the kit's 2.1 um spacing, with an open centre of at least 0.3 of the outer diameter. They are not drawn, and their Q of 10 is an assumption of the testbenches. The pads, the routing between the blocks and any guard rings beyond the 25 um clearance are not included.
@@ -149,7 +149,7 @@ All curves are extracted, from `make plots` (`tools/plots.py`), which runs the c
 
 ![Noise figure against frequency](nf.png)
 
-The two-tone output at tt, -35 dBm a tone at 2.420 and 2.460 GHz, is shown on the 20 MHz bins of the DFT that the IIP3 row uses. The tones leave at -22.6 dBm and the IM3 products at -74.5 and -74.1 dBm.
+The two-tone output at tt, -35 dBm a tone at 2.420 and 2.460 GHz, is shown on the 20 MHz bins of the DFT that the IIP3 row uses. The tones leave at -22.6 dBm and the IM3 products at -74.5 and -74.2 dBm.
 
 ![Two-tone output spectrum](twotone_spectrum.png)
 
@@ -161,26 +161,27 @@ The start-up plot shows the supply, then the reference, at tt and ss_cold: node 
 
 `model/lna.va` is a behavioural model of the whole LNA for OpenVAF, with the ports of the `lna` subcircuit (RFIN, RFOUT, VDD, VSS). It contains the pads, Lg and Ls with their loss, the core's input as a gate resistance rg in series with cgs, a transconductance g1 with square and cubic terms (g2, g3) through one pole fp, a drain-to-gate capacitance cgd, the output tank (Ld with its loss, gout, cout), the output match, the VDD bank and white noise sources. For large signals the drain current stops at zero and at the drain's headroom knee (tanh(V(D) / vknee)), and the controlling swing is bounded at 0.2 V, where the fitted polynomial ends.
 
-The model testbench (`python3 -m model.bench`, the command testbench `model` of the sign-off) fits every parameter at the corner from block runs of the extracted core and the output match, never from the whole LNA's S21: AC admittances of `lna_core` at 2.44 GHz with its source through Ls and its drain AC-shorted, the output match as a two-port, the inductors and pads of the top level, a DC sweep of the drain current against the gate (g1 at DC, g2) and against the drain (vknee), .noise into the drain short (gnd), and a two-tone transient of the core alone (g3). It then simulates the model and the transistors in one deck.
+The model testbench (`python3 -m model.bench`, the command testbench `model` of the sign-off) fits every parameter at the corner from block runs of the extracted core and the extracted output match, never from the whole LNA's S21: AC admittances of `lna_core` at 2.44 GHz with its source through Ls and its drain AC-shorted, the output match as a two-port, the inductors and pads of the top level, a DC sweep of the drain current against the gate (g1 at DC, g2) and against the drain (vknee), .noise into the drain short (gnd), and a two-tone transient of the core alone (g3). It then simulates the model and the transistors in one deck.
 
 | Figure at tt | Model | Transistors, extracted |
 |---|---|---|
 | S21 at 2.44 GHz | 12.30 dB | 12.38 dB |
-| S11 at 2.44 GHz | -34.9 dB | -42.8 dB |
-| S11, worst in band | -23.9 dB | -24.1 dB |
+| S11 at 2.44 GHz | -33.9 dB | -41.4 dB |
+| S11, worst in band | -23.9 dB | -24.2 dB |
 | NF at 2.44 GHz | 2.77 dB | 2.52 dB |
-| IIP3, -35 dBm a tone | -7.82 dBm | -9.15 dBm |
+| IIP3, -35 dBm a tone | -7.80 dBm | -9.13 dBm |
 | Input P1dB | -15.0 dBm | -15.5 dBm |
 
-The S21 error of 0.079 dB is the locked model_agreement row. The model's NF is 0.25 dB high, because the drain noise is fitted with the gate shorted and its correlation with the gate noise is left out. Its IIP3 is 1.33 dB optimistic, over the goal of 1 dB, which stays open in `signoff/pending` (see below). The gain against input power agrees with the transistors within 0.33 dB from -30 to -10 dBm, so the model's compression can be used. The bound on the controlling swing is a chosen value: 0.3 V in its place moves the model's P1dB by 0.4 dB.
+The S21 error of 0.076 dB is the locked model_agreement row (sign-off, tt); the other figures come from `make model_record` and `make linearity`, all with both cells extracted. The model's NF is 0.25 dB high, because the drain noise is fitted with the gate shorted and its correlation with the gate noise is left out. Its IIP3 is 1.33 dB optimistic, over the goal of 1 dB, which stays open in `signoff/pending` (see below). The gain against input power agrees with the transistors within 0.21 dB from -30 to -10 dBm, so the model's compression can be used. The bound on the controlling swing is a chosen value: 0.3 V in its place moves the model's P1dB by 0.4 dB.
 
-The cubic term g3 is fitted from a two-tone run of the core alone (2.420 and 2.460 GHz), with its drain held by a source at its operating voltage and its gate driven as in the LNA, through Lg, the pad, the testbench's 100 pF and 50 ohm, by the two-tone testbench's EMF at -35 dBm a tone. g3 is the value for which the model's own IM3 drain current in the same terminations, worked out in closed form by `model/volterra.py` (the cubic term, and the square term mixing with its second-order products fed back through Ls and the gate network), equals the transistors'. g2 stays the DC sweep's. The goal of 1 dB on IIP3 took three attempts (`make linearity`, model at tt, against the transistors' -9.15 dBm):
+The cubic term g3 is fitted from a two-tone run of the core alone (2.420 and 2.460 GHz), with its drain held by a source at its operating voltage and its gate driven as in the LNA, through Lg, the pad, the testbench's 100 pF and 50 ohm, by the two-tone testbench's EMF at -35 dBm a tone. g3 is the value for which the model's own IM3 drain current in the same terminations, worked out in closed form by `model/volterra.py` (the cubic term, and the square term mixing with its second-order products fed back through Ls and the gate network), equals the transistors'. g2 stays the DC sweep's. The goal of 1 dB on IIP3 took three attempts (`make linearity`, model at tt, against the transistors' -9.15 dBm, before the match was drawn):
 
 | Cubic term from | g3 (S/V^2) | Model IIP3 | Error |
 |---|---|---|---|
 | DC gate sweep | 0.109 | -7.01 dBm | +2.14 dB |
 | two-tone block run, gate held by an ideal source | 0.117 | -7.32 dBm | +1.83 dB |
 | two-tone block run through the gate network (shipped) | 0.132 | -7.82 dBm | +1.33 dB |
+| the same, with the match drawn and extracted | 0.132 | -7.80 dBm | +1.33 dB against -9.13 dBm |
 
 With the gate held, the core's IM3 current came out only 15% over the DC sweep's. Through the gate network, the core's IM3 current relative to the cube of its fundamental was 2.1 times that with the gate held (diagnostic runs at 2 ps), so most of the missing distortion enters at the gate, where the input network turns the nonlinear gate current into gate voltage. The remaining 1.33 dB is not separated. The block run keeps the drain AC-shorted, so a share from the drain's swing cannot enter the fit. The transistors' IM3 slope is 2.90 from -41 to -35 dBm (`make records`), so terms above the third order, which a cubic model does not carry, also add to their IM3 at -35 dBm.
 
@@ -223,19 +224,21 @@ The sign-off extracts the core with capacitance only. `make wire_resistance VERS
 
 | Corner | S21 c / rc (dB) | S11 in band c / rc (dB) | S22 c / rc (dB) | NF c / rc (dB) |
 |---|---|---|---|---|
-| tt | 12.38 / 11.94 | -24.1 / -23.0 | -27.2 / -17.4 | 2.52 / 2.61 |
-| ss_cold | 12.60 / 12.34 | -18.2 / -17.9 | -13.3 / -14.7 | 1.95 / 2.03 |
-| ss_hot | 11.52 / 11.30 | -24.6 / -22.9 | -12.8 / -14.6 | 2.94 / 3.01 |
-| ss_hot_bcs | 11.82 / 11.32 | -15.3 / -14.8 | -11.2 / -9.8 | 3.02 / 3.10 |
-| ff_cold | 12.53 / 12.07 | -23.2 / -22.2 | -9.4 / -9.1 | 2.02 / 2.12 |
+| tt | 12.38 / 11.95 | -24.2 / -23.2 | -28.6 / -17.9 | 2.52 / 2.61 |
+| ss_cold | 12.54 / 12.30 | -18.3 / -17.9 | -12.4 / -13.8 | 1.95 / 2.03 |
+| ss_hot | 11.46 / 11.26 | -24.7 / -23.0 | -12.0 / -13.7 | 2.94 / 3.01 |
+| ss_hot_bcs | 11.89 / 11.39 | -15.4 / -14.9 | -12.2 / -10.4 | 3.02 / 3.10 |
+| ff_cold | 12.62 / 12.15 | -23.4 / -22.4 | -10.1 / -9.7 | 2.02 / 2.12 |
 
-Wire resistance costs 0.22 to 0.50 dB of S21 and 0.07 to 0.10 dB of NF, and every row keeps its margin. S22 at tt loses its deep notch, since the notch needs the exact drain resistance.
+Wire resistance costs 0.20 to 0.50 dB of S21 and 0.07 to 0.10 dB of NF, and every row keeps its margin. S22 at tt loses its deep notch, since the notch needs the exact drain resistance.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-The core's layout, its DRC and LVS results and its own layout rule checks are described in the README.
+![output_match layout](output_match_layout.png)
+
+Both leaf cells are drawn in Magic, pass the kit's DRC deck and LVS, and pass the own LU.b and wide-metal rule script (`signoff run signoff/lna_core.toml`, `signoff run signoff/output_match.toml`, `make rules`). The output match is CD1, RCD2 and CD2 from west to east in one substrate tie ring, with CD1's bottom plate on RFOUT and CD2's on VSS. Its extraction adds 13.1 fF of wiring, and against its schematic it moves S21 by at most 0.09 dB, NF and IIP3 by at most 0.03 dB and S22 at 2.44 GHz by up to 1.3 dB either way with the corner (`make match_record`, `records/match_sarwi.txt`, extracted against the match's schematic). The README describes both drawings.
 
 ## What was not run
 
@@ -243,8 +246,8 @@ The core's layout, its DRC and LVS results and its own layout rule checks are de
 - No package, bond wires, ESD protection or pad layout. The pads are 150 fF capacitors.
 - No periodic steady-state or periodic noise analysis, which ngspice does not have. NF comes from .noise at the operating point, and linearity from transient runs.
 - No silicon.
-- The output match is not drawn, and its wiring enters only as the 20 fF to 30 fF wire loads of the top level.
+- The routing between the core, the output match, the inductors and the pads is not drawn, and enters only as the 20 fF to 30 fF wire loads of the top level.
 - S22 has no row and is not held at any value.
 - Only the 105 uA reference was simulated. A reference with its own noise or a different value was not characterised.
 - Mismatch was run at tt only (20 samples in sign-off, 100 in the records).
-- The model was compared with the transistors at the five corners by `make model_record` (`records/model_sarwi.txt`: S21 within 0.10 dB, S11 in band within 0.92 dB, NF 0.21 to 0.32 dB high, IIP3 from 0.45 dB pessimistic at ss_cold to 1.33 dB optimistic at tt). Its gain against input power was compared at tt only.
+- The model was compared with the transistors at the five corners by `make model_record` (`records/model_sarwi.txt`: S21 within 0.10 dB, S11 in band within 0.61 dB, NF 0.21 to 0.32 dB high, IIP3 from 0.43 dB pessimistic at ss_cold to 1.33 dB optimistic at tt). Its gain against input power was compared at tt only.

@@ -127,3 +127,9 @@ The compare deck first printed Sdd11 in band after the sp run at 2.44 GHz, when 
 
 ## A doubled C_EXTN cannot be drawn
 A C_EXTN drawn at twice its area (14.1 um in place of 10 um) was tried as the differential model's planted slip. The layout script stops on it, because the larger plate reaches under the cell's lower edge and the script then draws an empty Metal6 rectangle. The planted slip became the N half's gate inductor typed as 16.05 nH, which the balance row catches and the model follows.
+
+## output_match: TopMetal1 strap under its minimum width
+The first drawing took CD2's top plate to RCD2's south head on a TopMetal1 strap as tall as the TopVia1 landing, 1.26 um. The kit's deck reported it under the 1.64 um of TM1.a (one error). The strap is now 2.0 um tall, and `signoff run signoff/output_match.toml` passes DRC.
+
+## sarwi: the planted slip hidden by the drawn match
+With the output match given its layout key, sarwi's sign-off ended SIGNOFF FAIL on the faults check: the planted slip that wires the shunt branch to D patched only the schematic, while every row now simulates the extracted match, which the patch leaves as it was. The slip is now planted in the schematic and the layout alike, so LVS still matches and the S21 row fails on the detuned tank. A slip in the layout alone is the match's own fault, which LVS catches.
