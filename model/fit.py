@@ -174,15 +174,20 @@ class TopLevel:
         self.lg = self.inductor(self.rfin, self.gate)
         self.ls = self.inductor(self.source, self.vss)
         self.ld = self.inductor(self.vdd, self.drain)
-        placed = {id(instance) for instance in (self.core, self.match, self.lg, self.ls, self.ld)}
+        self.check_shunts((self.core, self.match, self.lg, self.ls, self.ld),
+                          (self.rfin, self.rfout, self.gate, self.source, self.drain))
+
+    def check_shunts(self, placed, nets):
+        """every part but those placed must be a shunt to VSS on one of the model's nets"""
+        placed = {id(instance) for instance in placed if instance is not None}
         for instance in self.instances:
             if id(instance) in placed:
                 continue
             if len(instance.nodes) != 2 or self.vss not in instance.nodes:
-                raise FitError(f"{path}: {instance.name} is not a shunt to {self.vss}, "
+                raise FitError(f"{self.path}: {instance.name} is not a shunt to {self.vss}, "
                                "and the model has no place for it")
-            if self.net_of(instance) not in (self.rfin, self.rfout, self.gate, self.source, self.drain):
-                raise FitError(f"{path}: {instance.name} loads a net that the model does not have")
+            if self.net_of(instance) not in nets:
+                raise FitError(f"{self.path}: {instance.name} loads a net that the model does not have")
 
     def only(self, cell):
         found = [instance for instance in self.instances if instance.cell == cell]
@@ -578,12 +583,15 @@ def fit_match(y):
     return {"rd1": rd1, "cd1": cd1, "rsil": rsil, "cd2": cd2}, shunt_d
 
 
-def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
+def read_table(path, columns, exact=True):
+    """rows of numbers under ngspice's wrdata header of vector names: the whole header, or its first words
+    unless exact"""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: missing")
     lines = path.read_text().split("\n")
-    if not lines or lines[0].split()[:3] != list(columns):
+    header = lines[0].split()
+    if (header if exact else header[:len(columns)]) != list(columns):
         raise FitError(f"{path}:1: expected {' '.join(columns)}, got {lines[0]!r}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -593,9 +601,14 @@ def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
             values = [float(word) for word in line.split()]
         except ValueError:
             raise FitError(f"{path}:{number}: garbled line {line!r}") from None
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
             raise FitError(f"{path}:{number}: garbled line {line!r}")
         rows.append(values)
+    return rows
+
+
+def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
+    rows = read_table(path, columns, exact=False)
     if points is not None and len(rows) != points:
         raise FitError(f"{path}: {len(rows)} rows, expected {points}")
     data = np.array(rows)
@@ -604,23 +617,7 @@ def read_sweep(path, points, columns=("v-sweep", "vgs", "drain")):
 
 def read_transient(path, column):
     """time and one vector from ngspice's wrdata with vector names"""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["time", column]:
-        raise FitError(f"{path}:1: expected time {column}, got {lines[0]!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number}: garbled line {line!r}") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: garbled line {line!r}")
-        rows.append(values)
+    rows = read_table(path, ("time", column))
     if len(rows) < 2:
         raise FitError(f"{path}: {len(rows)} rows")
     data = np.array(rows)

@@ -67,18 +67,9 @@ class DiffTopLevel(TopLevel):
             self.ret = found[0]
 
         # shunts
-        placed = {id(instance) for instance in [self.core, *self.match.values(), *self.lg.values(),
-                                                self.ls, self.ld, self.ret] if instance is not None}
-        nets = {*self.rfin.values(), *self.rfout.values(), *self.gate.values(), *self.source.values(),
-                *self.drain.values()}
-        for instance in self.instances:
-            if id(instance) in placed:
-                continue
-            if len(instance.nodes) != 2 or self.vss not in instance.nodes:
-                raise FitError(f"{path}: {instance.name} is not a shunt to {self.vss}, "
-                               "and the model has no place for it")
-            if self.net_of(instance) not in nets:
-                raise FitError(f"{path}: {instance.name} loads a net that the model does not have")
+        self.check_shunts([self.core, *self.match.values(), *self.lg.values(), self.ls, self.ld, self.ret],
+                          {*self.rfin.values(), *self.rfout.values(), *self.gate.values(), *self.source.values(),
+                           *self.drain.values()})
 
     def centre_tapped(self, one, other):
         found = [instance for instance in self.instances

@@ -1,4 +1,3 @@
-import os
 import random
 import re
 import sys
@@ -100,13 +99,8 @@ def test_missing_tone_run_fails(tmp_path):
         compression.run_levels(tmp_path / "made", tmp_path / "levels")
 
 
-def test_failing_signoff_writes_no_record(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text("#!/bin/sh\necho 'signoff: cannot read the configuration'\nexit 2\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_failing_signoff_writes_no_record(tmp_path, fake_signoff):
+    fake_signoff()
     record = tmp_path / "record.txt"
     assert compression.main(["--out", str(tmp_path / "work"), "--record", str(record)]) == 1
     assert not record.exists()

@@ -1,6 +1,5 @@
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -241,13 +240,8 @@ def test_unknown_sweep_is_refused(tmp_path):
     assert not (tmp_path / "r.txt").exists()
 
 
-def test_failing_signoff_fails_the_sweep(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text("#!/bin/sh\necho 'signoff: cannot read the configuration'\nexit 2\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_failing_signoff_fails_the_sweep(tmp_path, fake_signoff):
+    fake_signoff()
     record = tmp_path / "record.txt"
     assert coupling_sweep.main(["--out", str(tmp_path / "work"), "--record", str(record)]) == 1
     assert not record.exists()

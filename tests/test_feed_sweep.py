@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import os
 import tomllib
 from pathlib import Path
 
@@ -203,13 +202,8 @@ def test_complex_print_fails(tmp_path):
 
 
 # FAILED RUNS
-def test_failing_signoff_fails_the_sweep(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text("#!/bin/sh\necho 'signoff: cannot read the configuration'\nexit 2\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_failing_signoff_fails_the_sweep(tmp_path, fake_signoff):
+    fake_signoff()
     record = tmp_path / "record.txt"
     arguments = ["--design", "sarwi_diff", "--out", str(tmp_path / "work"), "--record", str(record)]
     assert feed_sweep.main(arguments) == 1

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -68,13 +67,8 @@ def test_command_line(tmp_path):
     assert "matches nothing" in result.stderr
 
 
-def test_signoff_sim_command_and_failure(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text('#!/bin/sh\necho "$@"\n[ "$3" = sp ] || exit 2\n')
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_signoff_sim_command_and_failure(tmp_path, fake_signoff):
+    fake_signoff('#!/bin/sh\necho "$@"\n[ "$3" = sp ] || exit 2\n')
     out = tmp_path / "made"
     command = signoff_sim("signoff/sarwi_diff.toml", ["sp"], out, ["tt", "ss_hot"], at=["lfeed=2n"])
     assert command[command.index("--corner") + 1] == "tt,ss_hot"

@@ -20,7 +20,7 @@ SCHEMATIC = "match_layout="
 
 # (label, format, bench, figure): one figure read from the same bench in both runs
 Column = namedtuple("Column", "label format bench figure")
-Design = namedtuple("Design", "config store record about columns")
+Design = model_record.Design
 DESIGNS = {
     "sarwi": Design(
         config="signoff/sarwi.toml", store="build/match_record", record="records/match_sarwi.txt",
