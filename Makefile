@@ -19,7 +19,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all netlists layout model plot plots tables typical test pytest signoff rules records crossings feed_sweep linearity search pareto compare clean \
 	forms balance_forms power_samples crossings_diff feed_sweep_diff coupling_sweep forms_diff wire_resistance \
-	coupling_extracted compression_diff model_record match_record
+	coupling_extracted compression_diff model_record match_record stress_record
 
 all: netlists layout model build/sizing/tables/done
 
@@ -117,6 +117,12 @@ linearity: netlists layout model
 match_record: netlists layout model
 	python3 tools/match_record.py sarwi
 	python3 tools/match_record.py sarwi_diff
+
+# M2's peak gate-drain and drain-source voltages in the tone bench at -35, -20 and -10 dBm, five corners
+# each; about 19 minutes for sarwi and 8 for sarwi_diff
+stress_record: netlists layout model
+	python3 tools/stress_record.py sarwi
+	python3 tools/stress_record.py sarwi_diff
 
 # Both models against the transistors at the five corners: gain, input match, NF and IIP3
 model_record: netlists layout model

@@ -29,6 +29,12 @@ if choke < 1e-4
   let amplitude_out = 2/25e-9*sqrt(integral_cos^2 + integral_sin^2)
   let gain_db = 10*log10((amplitude_out^2/100)/(emf_peak^2/400))
   print gain_db
+
+  * M2, peak gate-drain and drain-source voltages, against the device ratings
+  let settled = time ge 10e-9
+  let m2_gd_peak_v = vecmax(abs(v(xdut.d) - v(xdut.xcore.casc))*settled)
+  let m2_ds_peak_v = vecmax(abs(v(xdut.d) - v(xdut.xcore.x))*settled)
+  print m2_gd_peak_v m2_ds_peak_v
 end
 .endc
 

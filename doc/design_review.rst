@@ -137,6 +137,11 @@ The plan of sarwi was reviewed before any design work, the first whole circuit w
      - With the extracted core's low gate resistance, K fell to 0.70 at ff_cold and 0.91 at ss_cold near 10 GHz, where both ports are almost lossless.
      - An 11 ohm rsil in series with the shunt capacitor CD2 of the output match.
      - Sign-off, extracted: K at least 5.86 from 0.1 to 10 GHz at every corner, for 0.03 dB of S21.
+   * - L1
+     - medium
+     - No largest input was stated. At -10 dBm, ff_cold, M2's gate to drain peaks at 1.83 V (sarwi_diff 1.89 V), past 1.65 V.
+     - Pin tables state -20 dBm.
+     - ``make stress_record``, extracted: 1.30 and 1.14 V at -20 dBm.
 
 Crossings
 ---------

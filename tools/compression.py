@@ -17,7 +17,6 @@ BENCH = "tone"
 REFERENCE_DBM = -35.0          # the tone bench's own level, where the function row reads its gain
 LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0)
 PIN_LINE = r"^\.param pin=-35 "
-EXTRACTED = "* lna_core_diff, extracted by Magic"
 
 
 class CompressionError(Exception):
@@ -33,15 +32,16 @@ def level_deck(text, level):
     return text
 
 
-def run_levels(made, work, levels=LEVELS_DBM, workers=2):
-    source = made / "spec" / BENCH / "tt" / "run.sp"
+def run_levels(made, work, levels=LEVELS_DBM, workers=2, corner="tt"):
+    source = made / "spec" / BENCH / corner / "run.sp"
     if not source.is_file():
         raise CompressionError(f"{source}: missing")
 
     def run(level):
         level_deck(source.read_text(), level)
         try:
-            done = rerun.rerun(made, BENCH, work / f"pin{-level:.0f}", [(PIN_LINE, f".param pin={level:g} ")])
+            done = rerun.rerun(made, BENCH, work / f"pin{-level:.0f}", [(PIN_LINE, f".param pin={level:g} ")],
+                               corner)
         except rerun.RerunError as error:
             raise CompressionError(str(error)) from None
         if done.status != 0:
@@ -54,8 +54,8 @@ def run_levels(made, work, levels=LEVELS_DBM, workers=2):
 
 # READERS
 
-def read_gain(folder, level):
-    """gain of one run, after checking that its deck was written for that level"""
+def read_level(folder, level, names):
+    """the named figures of one run, after checking that its deck was written for that level"""
     folder = Path(folder)
     deck = folder / "run.sp"
     if not deck.is_file():
@@ -63,16 +63,20 @@ def read_gain(folder, level):
     if not re.search(rf"^\.param pin={level:g} ", deck.read_text(), re.M):
         raise CompressionError(f"{deck}: no .param pin={level:g}")
     try:
-        return figures.read_named(folder / "run.log", ("gain_db",))["gain_db"]
+        return figures.read_named(folder / "run.log", names)
     except figures.FigureError as error:
         raise CompressionError(str(error)) from None
 
 
-def extracted(folder):
+def read_gain(folder, level):
+    return read_level(folder, level, ("gain_db",))["gain_db"]
+
+
+def extracted(folder, cell="lna_core_diff"):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise CompressionError(f"{cells}: missing")
-    return EXTRACTED in cells.read_text()
+    return f"* {cell}, extracted by Magic" in cells.read_text()
 
 
 # COMPRESSION

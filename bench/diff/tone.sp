@@ -36,6 +36,14 @@ if choke_p < 1e-4 and choke_n < 1e-4
   let amplitude_out = 2/25e-9*sqrt(integral_cos^2 + integral_sin^2)
   let gain_db = 10*log10((amplitude_out^2/200)/((2*emf_peak)^2/800))
   print gain_db
+
+  * Each half's M2, peak gate-drain and drain-source voltages, against the device ratings
+  let settled = time ge 10e-9
+  let m2p_gd_peak_v = vecmax(abs(v(xdut.dp) - v(xdut.xcore.casc))*settled)
+  let m2p_ds_peak_v = vecmax(abs(v(xdut.dp) - v(xdut.xcore.xp))*settled)
+  let m2n_gd_peak_v = vecmax(abs(v(xdut.dn) - v(xdut.xcore.casc))*settled)
+  let m2n_ds_peak_v = vecmax(abs(v(xdut.dn) - v(xdut.xcore.xn))*settled)
+  print m2p_gd_peak_v m2p_ds_peak_v m2n_gd_peak_v m2n_ds_peak_v
 end
 .endc
 

@@ -88,7 +88,7 @@ The match's own configuration judges the match alone, so its row runs sarwi's sp
 
 | Port | Direction | DC level | Notes |
 |---|---|---|---|
-| RFIN | in | V(G), 0.40 to 0.59 V, through Lg | 50 ohm source through an external 100 pF blocking capacitor |
+| RFIN | in | V(G), 0.40 to 0.59 V, through Lg | 50 ohm source through an external 100 pF blocking capacitor. Largest input -20 dBm at 2.44 GHz, where M2's gate to drain peaks at 1.30 V (ff_cold, extracted, `make stress_record`). A -10 dBm input drives it past the 1.65 V rating at ff_cold. |
 | RFOUT | out | none (CD1) | 50 ohm load |
 | VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
 | VSS | ground | 0 V | also the substrate |
@@ -203,7 +203,7 @@ Records outside CI, each a make target whose output is committed under `records/
 
 | Port | Direction | DC level | Notes |
 |---|---|---|---|
-| RFINP, RFINN | in | V(GP), V(GN), 0.40 to 0.59 V, through the gate inductors | 100 ohm differential source, 50 ohm each side through an external 100 pF blocking capacitor |
+| RFINP, RFINN | in | V(GP), V(GN), 0.40 to 0.59 V, through the gate inductors | 100 ohm differential source, 50 ohm each side through an external 100 pF blocking capacitor. Largest input -20 dBm at 2.44 GHz, differential available power from 100 ohm, where the gate to drain of M2P and M2N peaks at 1.14 V (ff_cold, extracted, `make stress_record`). A -10 dBm input drives it past the 1.65 V rating at ff_cold. |
 | RFOUTP, RFOUTN | out | none (CD1) | 100 ohm differential load, 50 ohm each side; in the receiver CD1 becomes the mixer's coupling capacitor |
 | VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
 | VSS | ground | 0 V | also the substrate and Ls's centre tap |
@@ -236,6 +236,7 @@ Records outside CI:
 - `make wire_resistance VERSION=sarwi` and `VERSION=sarwi_diff` rerun sp and noise with the core extracted with wire resistance as well, beside the sign-off's capacitance-only extraction (`records/wire_resistance_*.txt`).
 - `make linearity` sweeps both Verilog-A models from -50 to -10 dBm a tone, checks their gain against the transistors at five levels and their IIP3 against the transistors' two-tone testbench (`records/linearity.txt` and `records/linearity_diff.txt`, about 15 minutes for each amplifier). sarwi's model is 1.33 dB optimistic on IIP3 and sarwi_diff's 0.81 dB, against a goal of 1 dB, with both cells extracted.
 - `make match_record` runs sp, noise and the two-tone testbench of each amplifier at the five corners with the output match as its schematic and as extracted, the core extracted in both (`records/match_sarwi.txt`, `records/match_sarwi_diff.txt`, about 30 and 40 minutes of wall time at two simulations at once each, both amplifiers together on 8 shared cores).
+- `make stress_record` reruns each amplifier's tone testbench at -20 and -10 dBm at the five corners, beside its own -35 dBm, and records the peak gate-to-drain and drain-to-source voltages of M2, M2P and M2N (`records/stress_sarwi.txt`, `records/stress_sarwi_diff.txt`, about 19 and 8 minutes at two simulations at once, extracted).
 - `make model_record` runs both models' testbenches and the transistors' noise and two-tone testbenches at the five corners (`records/model_sarwi.txt`, `records/model_sarwi_diff.txt`).
 - `make coupling_extracted` sweeps k of sarwi_diff's Ls and Ld on the extraction with the halves and with the differential inductance held, and `make compression_diff` reruns its tone testbench at five levels for the input P1dB. Both are in `doc/datasheet_diff.md`.
 - `make plots` remakes both datasheets' curves from the extracted cores at the five corners, the layout pictures and the Pareto frontier (`records/curves.txt` and `records/curves_diff.txt`, about 5 and 8 minutes).

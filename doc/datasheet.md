@@ -32,7 +32,7 @@ Every figure below is tagged extracted, schematic or model and names the run tha
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| RFIN | input | DC at V(G), 0.40 to 0.59 V over the corners | drive from 50 ohm through an external blocking capacitor (100 pF in every testbench) |
+| RFIN | input | DC at V(G), 0.40 to 0.59 V over the corners. Largest input -20 dBm at 2.44 GHz | drive from 50 ohm through an external blocking capacitor (100 pF in every testbench). At -20 dBm M2's gate to drain peaks at 1.30 V and its drain to source at 1.74 V (ff_cold, extracted, `make stress_record`, `records/stress_sarwi.txt`). A -10 dBm input drives M2's gate to drain past the 1.65 V rating at ff_cold (1.83 V). |
 | RFOUT | output | no DC (CD1) | 50 ohm load |
 | VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
 | VSS | ground | 0 V | also the substrate tie |
@@ -250,4 +250,5 @@ Both leaf cells are drawn in Magic, pass the kit's DRC deck and LVS, and pass th
 - S22 has no row and is not held at any value.
 - Only the 105 uA reference was simulated. A reference with its own noise or a different value was not characterised.
 - Mismatch was run at tt only (20 samples in sign-off, 100 in the records).
+- Device voltages under a large input were run for M2 alone, at the five corners without mismatch (`make stress_record`). M1 and the bias devices were not checked. Each run lasts 35 ns from the operating point, so a shift of the gate bias rectified through the chokes is not included.
 - The model was compared with the transistors at the five corners by `make model_record` (`records/model_sarwi.txt`: S21 within 0.10 dB, S11 in band within 0.61 dB, NF 0.21 to 0.32 dB high, IIP3 from 0.43 dB pessimistic at ss_cold to 1.33 dB optimistic at tt). Its gain against input power was compared at tt only.

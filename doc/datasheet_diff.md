@@ -35,7 +35,7 @@ Every figure below names the run that made it and is tagged extracted, schematic
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| RFINP, RFINN | input | DC at V(GP), V(GN), 0.40 to 0.59 V over the corners and crossings | 100 ohm differential source, 50 ohm a side, through an external blocking capacitor on each side (100 pF in every testbench) |
+| RFINP, RFINN | input | DC at V(GP), V(GN), 0.40 to 0.59 V over the corners and crossings. Largest input -20 dBm at 2.44 GHz, differential available power from 100 ohm | 100 ohm differential source, 50 ohm a side, through an external blocking capacitor on each side (100 pF in every testbench). At -20 dBm the gate to drain of M2P and M2N peaks at 1.14 V and their drain to source at 1.58 V (ff_cold, extracted, `make stress_record`, `records/stress_sarwi_diff.txt`). A -10 dBm input drives their gate to drain past the 1.65 V rating at ff_cold (1.89 V). |
 | RFOUTP, RFOUTN | output | no DC (CD1 on each side) | 100 ohm differential load, 50 ohm a side; in the receiver CD1 can serve as the mixer's coupling capacitor |
 | VDD | supply | 1.08 to 1.32 V | tested through 0.5 ohm and a feed of 0.3 to 2 nH |
 | VSS | ground | 0 V | also the substrate tie and the return of Ls's centre tap |
@@ -311,4 +311,5 @@ The core is drawn in Magic by `layout/lna_core_diff.tcl` as a cross-quad on its 
 - Sdd22 and Scc21 have no row and are not held at any value.
 - Mismatch was run at tt only, 20 samples on the extraction. The supply feed and the coupling of the inductors were not swept over mismatch.
 - Only the 103 uA reference was simulated.
+- Device voltages under a large input were run for M2P and M2N alone, at the five corners without mismatch (`make stress_record`). M1P, M1N and the bias devices were not checked. Each run lasts 35 ns from the operating point, so a shift of the gate bias rectified through the chokes is not included.
 - The Verilog-A model was compared with the transistors at the five corners without mismatch, and its linearity at tt only.
