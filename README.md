@@ -224,7 +224,7 @@ bash tools/setup.sh && make test      # tests: pytest, the layout rule script, t
 
 The job fails when a line of signoff's output cannot be parsed, when a row at tt has no line, when a bench fails, and when a binding row that is not pending is missed. `make typical JOBS=2` took 9 min 34 s of wall time and 17 min 50 s of CPU on 8 cores shared with other runs (load average 2.8 at the start and 2.6 at the end), with the netlists, the layout and the models already built. Every row at tt was met in that run. With two simulations at once each amplifier runs its benches one after another, so the time is about that of sarwi_diff's eight benches in a row. The job has not been timed with all 8 cores.
 
-`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `lna_core_diff.toml`, `output_match.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. All five end SIGNOFF PASS. `signoff/pending` keeps the model goal that is not met: sarwi's model is 1.33 dB optimistic on IIP3 against a goal of 1 dB. The whole of `.ci/run` on a fresh clone with an empty HOME took 14 min 55 s of wall time, 85 min 43 s of user CPU and 1 min 39 s of system CPU on 8 cores in its last run (16 min 39 s in the run before, on a busier machine), with the output match drawn and signed off in its own configuration, 780 tests, and all five configurations ending SIGNOFF PASS. Before the match was drawn it took 15 min 11 s (90 min 32 s of CPU), and before the differential model 14 min 49 s. That is under the 25 minutes past which record-only runs would leave CI, so none was moved. The sign-off of sarwi_diff on its extraction took 8 min 37 s of wall time and 60 min 45 s of CPU alone on 8 cores. Its five two-tone runs take 400 to 450 s each, the tone and start-up runs 100 to 145 s, sp 8 to 12 s and noise 2 to 4 s (times of each run's folder, from the same run).
+`make` builds everything that a configuration reads: the netlists, the layout, the compiled model and the gm/ID tables. `make test` ends with `signoff run` on every configuration in `signoff/` (`lna_core.toml`, `lna_core_diff.toml`, `output_match.toml`, `sarwi.toml` and `sarwi_diff.toml`, one after another) and prints `signoff/pending`. All five end SIGNOFF PASS. `signoff/pending` keeps the model goal that is not met: sarwi's model is 1.33 dB optimistic on IIP3 against a goal of 1 dB. The whole of `.ci/run` on a fresh clone with an empty HOME took 12 min 47 s of wall time, 74 min 9 s of user CPU and 1 min 39 s of system CPU on 8 cores in its last run, with 797 tests and all five configurations ending SIGNOFF PASS. The run before, with 780 tests, took 14 min 55 s (16 min 39 s on a busier machine). Before the match was drawn it took 15 min 11 s (90 min 32 s of CPU), and before the differential model 14 min 49 s. That is under the 25 minutes past which record-only runs would leave CI, so none was moved. The sign-off of sarwi_diff on its extraction took 8 min 37 s of wall time and 60 min 45 s of CPU alone on 8 cores. Its five two-tone runs take 400 to 450 s each, the tone and start-up runs 100 to 145 s, sp 8 to 12 s and noise 2 to 4 s (times of each run's folder, from the same run).
 
 `make rules` measures two of the kit's layout rules again on the three drawn cells: LU.b (every part of an N+ area within 20 um of a substrate tie) and the spaces beside wide Metal1 to Metal5 and TopMetal2 lines. It prints a count per rule and fails on any violation or on a missing or unreadable GDS.
 
