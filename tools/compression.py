@@ -32,6 +32,10 @@ def level_deck(text, level):
     return text
 
 
+def level_folder(work, level):
+    return Path(work) / f"pin{-level:.0f}"
+
+
 def run_levels(made, work, levels=LEVELS_DBM, workers=2, corner="tt"):
     source = made / "spec" / BENCH / corner / "run.sp"
     if not source.is_file():
@@ -40,7 +44,7 @@ def run_levels(made, work, levels=LEVELS_DBM, workers=2, corner="tt"):
     def run(level):
         level_deck(source.read_text(), level)
         try:
-            done = rerun.rerun(made, BENCH, work / f"pin{-level:.0f}", [(PIN_LINE, f".param pin={level:g} ")],
+            done = rerun.rerun(made, BENCH, level_folder(work, level), [(PIN_LINE, f".param pin={level:g} ")],
                                corner)
         except rerun.RerunError as error:
             raise CompressionError(str(error)) from None

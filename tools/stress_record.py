@@ -47,7 +47,7 @@ def folder_of(store, corner, level):
     """the run of one corner and level: signoff sim's own at -35 dBm, else its rerun"""
     if level == REFERENCE_DBM:
         return Path(store) / "made" / "spec" / BENCH / corner
-    return Path(store) / "levels" / corner / f"pin{-level:.0f}"
+    return compression.level_folder(Path(store) / "levels" / corner, level)
 
 
 def read_runs(store, design, corners=CORNERS, levels=(REFERENCE_DBM, *LEVELS_DBM)):
@@ -74,11 +74,17 @@ def worst(runs, design, level, pair):
     return max(peaks)
 
 
+def judged(runs, design, level):
+    """the worst gate-drain and drain-source peaks of one level, and whether both are under their ratings"""
+    gate_drain, drain_source = worst(runs, design, level, "gd"), worst(runs, design, level, "ds")
+    return gate_drain, drain_source, gate_drain[0] < GATE_DRAIN_V and drain_source[0] < DRAIN_SOURCE_V
+
+
 def largest_safe(runs, design, levels):
     """the highest level below the first that crosses a rating at any corner, or None"""
     safe = None
     for level in sorted(levels):
-        if worst(runs, design, level, "gd")[0] >= GATE_DRAIN_V or worst(runs, design, level, "ds")[0] >= DRAIN_SOURCE_V:
+        if not judged(runs, design, level)[2]:
             break
         safe = level
     return safe
@@ -114,9 +120,8 @@ def record(runs, design, name, commands):
             lines.append(line)
     lines += ["", "Worst over the corners:"]
     for level in levels:
-        gate_drain, drain_source = worst(runs, design, level, "gd"), worst(runs, design, level, "ds")
-        verdict = "under both ratings" if gate_drain[0] < GATE_DRAIN_V and drain_source[0] < DRAIN_SOURCE_V \
-            else "past a rating"
+        gate_drain, drain_source, under = judged(runs, design, level)
+        verdict = "under both ratings" if under else "past a rating"
         lines.append(f"  {level:g} dBm: gate to drain {gate_drain[0]:.3f} V ({gate_drain[2].upper()}, {gate_drain[1]}), "
                      f"drain to source {drain_source[0]:.3f} V ({drain_source[2].upper()}, {drain_source[1]}), {verdict}")
     safe = largest_safe(runs, design, levels)
